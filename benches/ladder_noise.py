@@ -1,0 +1,31 @@
+"""Output noise from 1 kHz to 1 MHz at the code that the trim returns at 27 C and 1.80 V."""
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from benches import runner  # noqa: E402
+from benches.ladder_trim import tone_gain  # noqa: E402
+from model import measure, trim  # noqa: E402
+
+NOISE = """Vdd vdd 0 {vdd}
+Vin src 0 dc {vcm} ac 1
+.control
+set num_threads=1
+noise v(out) Vin dec 50 1k 1meg
+setplot noise1
+wrdata noise.txt onoise_spectrum
+.endc
+"""
+
+
+def main():
+    code, _ = trim.trim(tone_gain)
+    runner.run("noise", NOISE, code)
+    freq, density = runner.table("noise.txt", 1)
+    print(f"code = {code}")
+    print(f"noise_uv = {measure.integrated_noise(freq, density) * 1e6:.2f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,35 @@
+"""THD at 200 kHz, 100 mV peak, at the code that the trim returns at 27 C and 1.80 V."""
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from benches import runner  # noqa: E402
+from benches.ladder_trim import tone_gain  # noqa: E402
+from model import measure, trim  # noqa: E402
+
+FREQUENCY = 200e3
+PEAK = 0.100
+SETTLE = 15e-6
+PERIODS = 4
+
+TRANSIENT = f"""Vdd vdd 0 {{vdd}}
+Vin src 0 dc {{vcm}} sin({{vcm}} {PEAK} {FREQUENCY:g})
+.control
+set num_threads=1
+tran 5n {SETTLE + PERIODS / FREQUENCY:g} 0 5n
+wrdata thd.txt v(out)
+.endc
+"""
+
+
+def main():
+    code, _ = trim.trim(tone_gain)
+    runner.run("thd", TRANSIENT, code)
+    time, out = runner.table("thd.txt", 1)
+    print(f"code = {code}")
+    print(f"thd_db = {measure.thd_db(time, out, FREQUENCY, PERIODS):.2f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,27 @@
+"""Figures from what the plain ladder decks wrote in their run folder."""
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from benches import runner  # noqa: E402
+from model import measure  # noqa: E402
+
+
+def ladder_ac():
+    freq, gain = runner.table("ladder_ac.txt", 1)
+    print(f"fc_khz = {measure.cutoff(freq, gain) / 1e3:.2f}")
+    print(f"shape_error_db = {measure.shape_error(freq, gain):.4f}")
+
+
+def ladder_tran():
+    time, out = runner.table("ladder_tran.txt", 1)
+    print(f"reject_db = {measure.tone_ratio_db(time, out, 200e3, 6e6, periods=3):.2f}")
+
+
+FIGURES = {"ladder_ac": ladder_ac, "ladder_tran": ladder_tran}
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in FIGURES:
+        sys.exit(f"usage: post.py {'|'.join(FIGURES)}")
+    FIGURES[sys.argv[1]]()

@@ -1,0 +1,92 @@
+"""Runs ngspice decks for the command benches, from the corner's header and cells."""
+import os
+import pathlib
+import re
+import subprocess
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+UPPER_CELLS = ["buffer", "gyrator_core", "ladder_filter"]
+STIMULUS = ROOT / "benches" / "ladder.inc"
+
+TRIM_TEMP = 27
+TRIM_VDD = 1.80
+
+_ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
+                    r"no such (command|vector)|could not find|unable to open", re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def folder():
+    return pathlib.Path(os.environ["SIGNOFF_DIR"])
+
+
+def header(temp=None, vdd=None):
+    """The corner's header, with temperature and supply replaced where asked."""
+    text = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    if temp is not None:
+        text, count = re.subn(r"^\.temp\s+\S+", f".temp {temp}", text, flags=re.M)
+        if count != 1:
+            raise SimulationError("the header has no single .temp line")
+    if vdd is not None:
+        text, count = re.subn(r"^\.param\s+vdd\s*=\s*\S+", f".param vdd={vdd}", text, flags=re.M)
+        if count != 1:
+            raise SimulationError("the header has no single .param vdd line")
+    return text
+
+
+def cells():
+    text = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    for name in UPPER_CELLS:
+        text += "\n" + (ROOT / "cells" / f"{name}.spice").read_text()
+    return text
+
+
+def stimulus(code):
+    text, count = re.subn(r"^\.param code=\d+", f".param code={int(code)}", STIMULUS.read_text(), flags=re.M)
+    if count != 1:
+        raise SimulationError("the stimulus has no .param code line")
+    return text
+
+
+def run(name, body, code, temp=None, vdd=None):
+    """Writes and runs one deck in the run folder and returns its log."""
+    deck = folder() / f"{name}.sp"
+    deck.write_text("\n".join([
+        f"* {name}", header(temp, vdd), cells(), stimulus(code), body, ".end", "",
+    ]))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder(), capture_output=True, text=True,
+                            timeout=1200)
+    log = result.stdout + result.stderr
+    (folder() / f"{name}.log").write_text(log)
+    if result.returncode != 0 or _ERROR.search(log):
+        raise SimulationError(f"ngspice failed on {deck}; see {name}.log")
+    return log
+
+
+def table(name, columns):
+    """Columns of a wrdata file, dropping the scale that wrdata repeats before each vector."""
+    path = folder() / name
+    if not path.exists():
+        raise SimulationError(f"{path} was not written")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * columns or data.shape[0] < 1:
+        raise SimulationError(f"{path} has {data.shape[1]} columns, not {2 * columns}")
+    return [data[:, 0]] + [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def ac_deck(sweep, out_file):
+    """AC from the source to out, as gain in dB; sweep is ngspice's, such as 'dec 50 1k 10meg'."""
+    return f"""Vdd vdd 0 {{vdd}}
+Vin src 0 dc {{vcm}} ac 1
+.control
+set num_threads=1
+ac {sweep}
+let gain = db(v(out)/v(src))
+wrdata {out_file} gain
+.endc
+"""

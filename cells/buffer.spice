@@ -1,0 +1,3 @@
+.subckt buffer inp out ibias vdd vss
+Xcore inp out out ibias vdd vss buffer_core
+.ends

@@ -1,0 +1,88 @@
+.subckt transconductor inp inn outp outn cmc ibias vdd vss
+
+* BIAS INPUT AND SPLIT TAILS
+Xnb ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ tt_27 L=4 gm/ID 18: 0.23 uA/um at 5 uA
+Xt1 s1 ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58      $ ss_m40 L=4 gm/ID 20: vdsat 0.08 V
+Xt2 s2 ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* INPUT PAIR
+Xm1 a inp s1 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58    $ tt_27 L=4 gm/ID 10.3: 1.0 uA/um, as the bias core
+Xm2 b inn s2 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* DEGENERATION
+* The MIM capacitor across Rdeg adds phase lead that cancels the lag of node A, the
+* PMOS cascodes and the NMOS mirrors at 1 MHz.
+Xrdeg s1 s2 vss sky130_fd_pr__res_high_po_1p41 l=172                                     $ 40 kOhm, gm1*Rdeg/2 = 1
+Xcdeg s1 s2 sky130_fd_pr__cap_mim_m3_1 w=14.7 l=14.7                                         $ 0.44 pF, set on the gm_char phase
+
+* LOADS WITH LOCAL COMMON-MODE FEEDBACK
+* Every PMOS driven from m, A or B has a source resistor that drops the same voltage, so
+* the gain from A to the outputs is close to the ratio Rf/Rsrc over temperature. The loads
+* are cascoded so that M4 and M6 see the same VSD.
+Xrf1 a m vss sky130_fd_pr__res_high_po_1p41 l=148.7                                        $ 35 kOhm, sets Gm = 25 uS
+Xrf2 b m vss sky130_fd_pr__res_high_po_1p41 l=148.7
+Xr4 vdd e4 vss sky130_fd_pr__res_high_po_1p41 l=100                                      $ 23 kOhm, gm*Rsrc = 1.4
+Xm4 q4 m e4 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ tt_27 L=1 gm/ID 12: 0.45 uA/um at 5 uA
+Xc4 a vbpc q4 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xr5 vdd e5 vss sky130_fd_pr__res_high_po_1p41 l=100
+Xm5 q5 m e5 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xc5 b vbpc q5 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* PMOS OUTPUTS
+* The output branches run at 1.5 times the load current, for HD3 at ss_cold.
+Xr6 vdd e6 vss sky130_fd_pr__res_high_po_1p41 l=66.5                                     $ Rsrc/1.5
+Xm6 p6 a e6 vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58   $ tt_27 L=1 gm/ID 12: 0.42 uA/um at 7.5 uA
+Xc6 outp vbpc p6 vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+Xr8 vdd e8 vss sky130_fd_pr__res_high_po_1p41 l=66.5
+Xm8 p8 b e8 vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+Xc8 outn vbpc p8 vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+
+* NMOS OUTPUTS, FROM A INTO OUTN
+Xr7 vdd e7 vss sky130_fd_pr__res_high_po_1p41 l=66.5
+Xm7 p7 a e7 vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+Xc7 d7 vbpc p7 vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+Xk7 d7 vbnc n7 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58   $ tt_27 L=0.5 gm/ID 12: 5 uA/um
+Xd7 n7 d7 sd7 vss sky130_fd_pr__nfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58     $ tt_27 L=4 gm/ID 12: 0.81 uA/um at 7.5 uA
+Xkn outn vbnc xn vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+Xsn xn d7 ssn vss sky130_fd_pr__nfet_01v8 w=8.55 l=4 ad=2.48 as=2.48 pd=17.68 ps=17.68   $ 0.95 of the PMOS current
+Xcn xn cmc scn vss sky130_fd_pr__nfet_01v8 w=1.125 l=4 ad=0.33 as=0.33 pd=2.83 ps=2.83   $ tt_27 L=4 gm/ID 17: 0.29 uA/um, the remaining 0.375 uA
+
+* NMOS OUTPUTS, FROM B INTO OUTP
+Xr9 vdd e9 vss sky130_fd_pr__res_high_po_1p41 l=66.5
+Xm9 p9 b e9 vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+Xc9 d9 vbpc p9 vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+Xk9 d9 vbnc n9 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+Xd9 n9 d9 sd9 vss sky130_fd_pr__nfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
+Xkp outp vbnc xp vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+Xsp xp d9 ssp vss sky130_fd_pr__nfet_01v8 w=8.55 l=4 ad=2.48 as=2.48 pd=17.68 ps=17.68
+Xcp xp cmc scp vss sky130_fd_pr__nfet_01v8 w=1.125 l=4 ad=0.33 as=0.33 pd=2.83 ps=2.83
+
+* NMOS SOURCE DEGENERATION
+* Every NMOS mirror device drops 0.25 V in its source resistor, which cuts its thermal and
+* flicker noise current into the outputs, where Gm2 puts it straight onto n1 and n2.
+Xrd7 sd7 vss vss sky130_fd_pr__res_high_po_1p41 l=141   $ 33 kOhm at 7.5 uA
+Xrd9 sd9 vss vss sky130_fd_pr__res_high_po_1p41 l=141
+Xrsn ssn vss vss sky130_fd_pr__res_high_po_1p41 l=148.4
+Xrsp ssp vss vss sky130_fd_pr__res_high_po_1p41 l=148.4
+Xrcn scn vss vss sky130_fd_pr__res_high_po_0p35 l=667   $ 0.67 MOhm at 0.375 uA
+Xrcp scp vss vss sky130_fd_pr__res_high_po_0p35 l=667
+
+* CASCODE BIAS
+Xrbn vdd ebn vss sky130_fd_pr__res_high_po_1p41 l=100
+Xbn vbnc m ebn vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ copy of M4, 5 uA
+Xbnt vbnc vbnc z vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ at the density of the NMOS cascodes
+Xbnb z vss vss sky130_fd_pr__res_high_po_0p35 l=107   $ 107 kOhm, I*R follows the NMOS overdrive plus the 0.25 V of degeneration
+Xbp vbpc ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xrbp vdd ebp vss sky130_fd_pr__res_high_po_1p41 l=100
+Xbpd vbpc vbpc ebp vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 0.25 V across M4 to M9 at tt
+
+* WIRE LOADS
+Cw_a a vss 4f          $ 40 um of met1
+Cw_b b vss 4f
+Cw_s1 s1 vss 2f        $ 20 um of met1
+Cw_s2 s2 vss 2f
+Cw_outp outp vss 5f    $ 50 um of met2 to the pin
+Cw_outn outn vss 5f
+Cw_cmc cmc vss 3f      $ 30 um of met1 to both CM devices
+
+.ends transconductor

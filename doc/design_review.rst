@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed twice before the circuits were drawn up, by reading the specification and the plan and working
+cases through them by hand. The first review gave the twelve findings below, the second added three more (13 to 15).
+Every fix is in the cells and benches of this repository. The last column names the test or run that covers the
+case, and what it showed on the schematic is in ``doc/failures.rst`` and in the results table of the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With Ro = 2 MOhm and Rcm = 1 MOhm the inductor loses 3% of R and the DC gain drops to -6.3 dB. A trim
+       threshold set for the lossless ladder then trims every part about 2.3% high.
+     - high
+     - Ro of at least 20 MOhm per Gm output and Rcm of at least 5 MOhm. The threshold is the gain at 1 MHz of the
+       lossy ladder tuned to 1.00 MHz (``model/ladder.py``), and the last code is chosen by predicted cutoff.
+     - ``tests/test_trim.py`` (lossy ladder at -6.3 dB, and the lossless threshold shown to trim it high);
+       ``gm_char`` for Ro; ``model_trim`` is not built yet (pending)
+   * - 2
+     - M4, M5 as pfet_01v8 need 1.3 V of VSG at ss_cold, which leaves the pair's drains at 0.3 V.
+     - high
+     - pfet_01v8_lvt for M4, M5, every PMOS driven from nodes A and B, and the PMOS mirrors of the buffer and cmfb.
+     - ``make headroom`` (``gyrator_headroom`` at ss_cold)
+   * - 3
+     - n1 and n2 carry the signal's common mode, so Gm1's input falls to 0.85 V on a negative peak and a tail
+       budget of 0.85 V leaves nothing.
+     - high
+     - VGS + VDSAT(tail) of at most 0.80 V from the VSB = 0.2 V tables, and 0.67 V for the PMOS output side.
+     - ``ladder_thd`` at ss_cold; ``make headroom``
+   * - 4
+     - The constant-gm bias raises gm/ID by a third at -40 C, so an undegenerated pair gives about -44 dBc of HD3.
+     - high
+     - Split tails with a res_high_po degeneration resistor between the sources.
+     - ``make linearity`` (``gm_hd3`` at ss_cold and ff_cold); ``ladder_thd`` at every corner
+   * - 5
+     - Any up and down imbalance in Gm2's outputs moves n1, n2 and out by 20 mV per uA, because only the
+       terminations hold that node's common mode.
+     - medium
+     - Gm2's common-mode control follows the cmfb output (through the low-pass of finding 13).
+     - ``supply`` prints the offsets of n1, n2 and out from vcm at every corner
+   * - 6
+     - One inverter per switch connects a unit when its bit is 0, so code 11 carries 20 units.
+     - high
+     - Two inverters per switch, so a unit is connected when its bit is 1.
+     - ``trim_sweep`` (every step_pct above 0)
+   * - 7
+     - A unit of C1/44 fixes s near 3.0%, and gate capacitance and Gm phase stretch the code-0 step to 3.11%.
+     - high
+     - Unit and base set from s = 2.90% with the fixed node capacitance counted into the base.
+     - ``trim_sweep.step_pct`` at every corner; ``bank_cap`` (offline)
+   * - 8
+     - In the 250 kHz range the same Ro and Rcm are four times the loss relative to R.
+     - medium
+     - The loss floors of finding 1 keep it at 2% of R.
+     - not built yet (pending)
+   * - 9
+     - The res_high_po drift is -5.8% at 125 C, so the 6% stretch row misses at ss_hot.
+     - medium
+     - Budgeted; the stretch row is printed and gates nothing.
+     - ``ladder_trim`` at ss_hot with the stretch row
+   * - 10
+     - A default-code cutoff of 1.00 MHz leaves 2% of trim range on the slow side.
+     - medium
+     - The default-code cutoff at tt is placed near 1.02 MHz.
+     - ``ladder_trim`` (fc_untrimmed_pct and code at ss_cold and ff_cold)
+   * - 11
+     - A monotonic response reads a few microdecibels of negative peaking.
+     - low
+     - Peaking is taken from a sweep that starts at the reference frequency.
+     - ``tests/test_measure.py::test_monotonic_response_has_no_peaking``
+   * - 12
+     - The current table counted the transconductors twice.
+     - low
+     - The sum is 200 uA.
+     - ``supply`` at tt
+   * - 13
+     - Driving Gm2's common-mode control from the live cmfb output injects the loop's noise into n1 and n2, whose
+       common mode is the signal, with a gain near 2 at 1 MHz (about 145 uV rms at out).
+     - high
+     - Gm2's control is a copy of the cmfb output through an RC low-pass in cmfb, so only its DC part is kept.
+     - ``ladder_noise`` at tt and ss_hot
+   * - 14
+     - The headroom budget was set at ss_cold with high resistors, but the constant-gm bias gives the highest
+       overdrives with low resistors, where VGS + VDSAT of the tail grows to about 0.91 V.
+     - high
+     - Headroom is checked at the crossing ss, 1.62 V, -40 C with low resistors and capacitors (ss_cold_plow).
+     - ``make headroom`` (``gyrator_headroom`` at ss_cold_plow)
+   * - 15
+     - ladder_thd and ladder_noise at the default code read THD about 3 dB too good at ff_cold and noise low at
+       ss_hot, because the cutoff sits far from 1 MHz there.
+     - medium
+     - Both benches first call the trim procedure at 27 C and 1.80 V for the same process and mismatch sample.
+     - ``ladder_thd`` and ``ladder_noise`` (each prints the code it used)

@@ -1,0 +1,115 @@
+"""Figures taken from simulated responses and waveforms."""
+import numpy as np
+
+CUTOFF_DROP_DB = 3.01
+
+
+def _checked(x, y):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or x.size < 2:
+        raise ValueError("need two equal one-dimensional arrays of at least two points")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise ValueError("the data hold a NaN or an infinity")
+    if np.any(np.diff(x) <= 0):
+        raise ValueError("the abscissa must rise strictly")
+    return x, y
+
+
+def cutoff(freq, gain_db, drop_db=CUTOFF_DROP_DB):
+    """Frequency where the gain first falls drop_db below its value at the first point."""
+    freq, gain_db = _checked(freq, gain_db)
+    level = gain_db[0] - drop_db
+    below = np.nonzero(gain_db < level)[0]
+    if below.size == 0:
+        raise ValueError("the response never falls 3.01 dB below its first point")
+    k = below[0]
+    # interpolate in log frequency between the last point above and the first below
+    share = (gain_db[k - 1] - level) / (gain_db[k - 1] - gain_db[k])
+    return float(np.exp(np.log(freq[k - 1]) + share * np.log(freq[k] / freq[k - 1])))
+
+
+def peaking(freq, gain_db):
+    """Largest gain less the gain at the first point, so a monotonic fall gives exactly 0."""
+    freq, gain_db = _checked(freq, gain_db)
+    return float(np.max(gain_db) - gain_db[0])
+
+
+def butterworth_db(freq, fc, order=3):
+    freq = np.asarray(freq, dtype=float)
+    return -10.0 * np.log10(1.0 + (freq / fc) ** (2 * order))
+
+
+def shape_error(freq, gain_db, low=1e4, high=2e6, order=3):
+    """Largest distance from the ideal Butterworth response at the measured cutoff."""
+    freq, gain_db = _checked(freq, gain_db)
+    if freq[0] > low or freq[-1] < high:
+        raise ValueError(f"the sweep must cover {low:g} to {high:g} Hz")
+    fc = cutoff(freq, gain_db)
+    band = (freq >= low) & (freq <= high)
+    error = (gain_db[band] - gain_db[0]) - butterworth_db(freq[band], fc, order)
+    return float(np.max(np.abs(error)))
+
+
+def trim_span(fc_by_code, default_code=11):
+    """Span up to code 0, span down to the last code and every step, in percent."""
+    fc = np.asarray(fc_by_code, dtype=float)
+    if fc.ndim != 1 or fc.size <= default_code or not np.all(np.isfinite(fc)) or np.any(fc <= 0):
+        raise ValueError("need a positive cutoff for every code")
+    span_up = (fc[0] / fc[default_code] - 1.0) * 100.0
+    span_down = (1.0 - fc[-1] / fc[default_code]) * 100.0
+    steps = (1.0 - fc[1:] / fc[:-1]) * 100.0
+    return float(span_up), float(span_down), steps
+
+
+def _uniform_window(time, value, period, periods, points_per_period):
+    time, value = _checked(time, value)
+    stop = time[-1]
+    start = stop - periods * period
+    if start < time[0]:
+        raise ValueError("the waveform is shorter than the analysis window")
+    count = periods * points_per_period
+    grid = start + np.arange(count) * (period / points_per_period)
+    return np.interp(grid, time, value)
+
+
+def tone_amplitudes(time, value, period, periods, harmonics, points_per_period=512):
+    """Amplitude at each multiple of 1/period, from whole periods at the end of a waveform."""
+    samples = _uniform_window(time, value, period, periods, points_per_period)
+    spectrum = np.fft.rfft(samples - np.mean(samples)) * 2.0 / samples.size
+    bins = [int(h) * periods for h in harmonics]
+    if max(bins) >= spectrum.size:
+        raise ValueError("a harmonic lies above the sampled band")
+    return np.abs(spectrum[bins])
+
+
+def thd_db(time, value, frequency, periods=4, harmonics=7):
+    """Total harmonic distortion in dBc, from harmonics 2 to the given order."""
+    amplitude = tone_amplitudes(time, value, 1.0 / frequency, periods, range(1, harmonics + 1))
+    if amplitude[0] <= 0:
+        raise ValueError("no fundamental in the waveform")
+    return float(10.0 * np.log10(np.sum(amplitude[1:] ** 2) / amplitude[0] ** 2))
+
+
+def tone_ratio_db(time, value, wanted, unwanted, periods=2):
+    """Level of the unwanted tone below the wanted one, in dB (positive when below)."""
+    base = np.gcd(int(round(wanted)), int(round(unwanted)))
+    if base <= 0:
+        raise ValueError("tones must be whole hertz")
+    amplitude = tone_amplitudes(time, value, 1.0 / base, periods,
+                                [round(wanted / base), round(unwanted / base)],
+                                points_per_period=max(512, 8 * round(unwanted / base)))
+    if amplitude[0] <= 0:
+        raise ValueError("no wanted tone in the waveform")
+    return float(20.0 * np.log10(amplitude[0] / amplitude[1]))
+
+
+def integrated_noise(freq, density, low=1e3, high=1e6):
+    """RMS of a noise density (per root hertz) between two frequencies, trapezoidal in frequency."""
+    freq, density = _checked(freq, density)
+    if freq[0] > low * 1.0001 or freq[-1] < high * 0.9999:
+        raise ValueError(f"the spectrum must cover {low:g} to {high:g} Hz")
+    band = (freq >= low * 0.9999) & (freq <= high * 1.0001)
+    power = density[band] ** 2
+    return float(np.sqrt(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(freq[band]))))
+

@@ -1,0 +1,62 @@
+"""Production trim: one tone, a successive approximation from the MSB, then the nearer neighbour."""
+import math
+
+from model import ladder as ladder_model
+
+BITS = 5
+DEFAULT_CODE = 11
+TONE = ladder_model.FC_TARGET
+STEP_RISE = 0.029                   # s, capacitance rise from code 0 to code 1
+TIE = 1e-6                          # cutoffs this close to equal count as a tie
+
+
+def bank_units(code, step_rise=STEP_RISE):
+    """Bank capacitance at a code, in units of the code-0 capacitance."""
+    return 1.0 + step_rise * code
+
+
+def predicted_cutoff(gain, reference):
+    """Cutoff from the gain at the tone, read off the reference ladder tuned to the tone."""
+    # a ladder with cutoff r * TONE has at TONE the gain that the tuned one has at TONE / r
+    tuned = ladder_model.tuned(reference, TONE)
+    low, high = 0.25, 4.0
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if ladder_model.gain_db(tuned, [TONE / middle])[0] > gain:
+            high = middle
+        else:
+            low = middle
+    return TONE * math.sqrt(low * high)
+
+
+def _reading(read_gain, code):
+    value = read_gain(code)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"no valid gain reading at code {code}: {value!r}")
+    if not -60.0 < value < 0.0:
+        raise ValueError(f"gain reading {value} dB at code {code} is not a ladder's")
+    return float(value)
+
+
+def trim(read_gain, reference=ladder_model.PRODUCTION, step_rise=STEP_RISE):
+    """Returns the code and the gains read, given read_gain(code) in dB at the 1.00 MHz tone."""
+    threshold = ladder_model.trim_threshold_db(reference, TONE)
+    readings = {}
+    code = 0
+    for bit in reversed(range(BITS)):
+        trial = code | (1 << bit)
+        readings[trial] = _reading(read_gain, trial)
+        if readings[trial] >= threshold:
+            code = trial
+    if code not in readings:
+        readings[code] = _reading(read_gain, code)
+    if code == (1 << BITS) - 1 or readings[code] < threshold:
+        return code, readings
+
+    # the next code up lowers the cutoff by the ratio of bank capacitances
+    here = predicted_cutoff(readings[code], reference)
+    above = here * bank_units(code, step_rise) / bank_units(code + 1, step_rise)
+    # a tie keeps the code that was read
+    if abs(above - TONE) < abs(here - TONE) - TIE * TONE:
+        return code + 1, readings
+    return code, readings

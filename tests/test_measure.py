@@ -1,0 +1,146 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import measure
+
+
+def butterworth(fc, low=1e3, high=1e7, points=2001):
+    freq = np.logspace(math.log10(low), math.log10(high), points)
+    return freq, measure.butterworth_db(freq, fc)
+
+
+# CUTOFF
+
+def test_cutoff_of_butterworth():
+    freq, gain = butterworth(1.0e6)
+    assert measure.cutoff(freq, gain - 6.02) == pytest.approx(1.0e6, rel=1e-3)
+
+
+def test_cutoff_reads_from_first_point():
+    freq, gain = butterworth(2.5e5)
+    gain = gain - 9.0
+    assert measure.cutoff(freq, gain) == pytest.approx(2.5e5, rel=1e-3)
+
+
+@pytest.mark.parametrize("freq, gain", [
+    ([1e3, 1e4, 1e5], [0.0, 0.0, float("nan")]),
+    ([1e3, 1e4], [0.0, 0.0, -10.0]),
+    ([1e5, 1e4, 1e3], [0.0, -5.0, -10.0]),
+    ([], []),
+    ([1e3, 1e4, 1e5], [0.0, -1.0, -2.0]),
+])
+def test_cutoff_refuses_bad_data(freq, gain):
+    with pytest.raises(ValueError):
+        measure.cutoff(freq, gain)
+
+
+# PEAKING AND SHAPE
+
+def test_monotonic_response_has_no_peaking():
+    freq, gain = butterworth(1.0e6)
+    assert measure.peaking(freq, gain - 6.02) == 0.0
+
+
+def test_peaking_of_a_bump():
+    freq, gain = butterworth(1.0e6)
+    bump = 0.4 * np.exp(-np.log(freq / 3e4) ** 2 / 0.05)
+    assert measure.peaking(freq, gain + bump) == pytest.approx(0.4, abs=0.01)
+
+
+def test_shape_error_of_ideal_is_zero():
+    freq, gain = butterworth(1.2e6)
+    assert measure.shape_error(freq, gain - 6.02) < 1e-3
+
+
+def test_shape_error_of_a_gain_step():
+    freq, gain = butterworth(1.0e6)
+    gain = gain + np.where((freq > 1e5) & (freq < 3e5), -0.5, 0.0)
+    assert measure.shape_error(freq, gain) == pytest.approx(0.5, abs=0.02)
+
+
+def test_shape_error_needs_the_band():
+    freq, gain = butterworth(1.0e6, low=2e4)
+    with pytest.raises(ValueError):
+        measure.shape_error(freq, gain)
+
+
+# TRIM SPAN AND STEPS
+
+def test_span_and_steps_of_a_known_table():
+    fc = 1.3e6 / (1 + 0.029 * np.arange(32))
+    up, down, steps = measure.trim_span(fc)
+    assert up == pytest.approx(31.9, abs=0.05)
+    assert down == pytest.approx(30.5, abs=0.1)
+    assert steps.size == 31
+    assert steps[0] == pytest.approx(2.818, abs=0.005)
+    assert np.all(steps > 0)
+
+
+@pytest.mark.parametrize("worst", [0, 30])
+def test_worst_step_in_either_place(worst):
+    fc = 1.3e6 * 0.98 ** np.arange(32)
+    fc[worst + 1:] *= 0.97
+    _, _, steps = measure.trim_span(fc)
+    assert int(np.argmax(steps)) == worst
+    assert np.max(steps) == pytest.approx(100 * (1 - 0.98 * 0.97), abs=1e-6)
+
+
+def test_rising_step_is_negative():
+    fc = 1.3e6 * 0.98 ** np.arange(32)
+    fc[20:] *= 1.05
+    _, _, steps = measure.trim_span(fc)
+    assert steps[19] < 0
+
+
+@pytest.mark.parametrize("fc", [[1e6] * 5, [1e6] * 31 + [float("nan")], [1e6] * 31 + [0.0]])
+def test_span_refuses_bad_table(fc):
+    with pytest.raises(ValueError):
+        measure.trim_span(fc)
+
+
+# TONES
+
+def sampled(amplitudes, base, periods=6, points=20000):
+    time = np.linspace(0, periods / base, points)
+    value = 0.9 + sum(a * np.sin(2 * np.pi * base * h * time + 0.3 * h) for h, a in amplitudes.items())
+    return time, value
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_thd_of_one_percent_hd3(sign):
+    time, value = sampled({1: 0.1, 3: sign * 0.001}, 2e5)
+    assert measure.thd_db(time, value, 2e5) == pytest.approx(-40.0, abs=0.05)
+
+
+def test_thd_sums_harmonics():
+    time, value = sampled({1: 0.1, 2: 0.001, 3: 0.001}, 2e5)
+    assert measure.thd_db(time, value, 2e5) == pytest.approx(-36.99, abs=0.05)
+
+
+def test_thd_needs_whole_periods():
+    time, value = sampled({1: 0.1}, 2e5, periods=2)
+    with pytest.raises(ValueError):
+        measure.thd_db(time, value, 2e5, periods=4)
+
+
+def test_tone_ratio_both_ways():
+    time = np.linspace(0, 20e-6, 200001)
+    value = 0.05 * np.sin(2 * np.pi * 2e5 * time) + 0.0005 * np.sin(2 * np.pi * 6e6 * time)
+    assert measure.tone_ratio_db(time, value, 2e5, 6e6) == pytest.approx(40.0, abs=0.05)
+    assert measure.tone_ratio_db(time, value, 6e6, 2e5) == pytest.approx(-40.0, abs=0.05)
+
+
+# NOISE
+
+def test_flat_noise():
+    freq = np.logspace(3, 6, 301)
+    assert measure.integrated_noise(freq, np.full(freq.size, 10e-9)) == pytest.approx(
+        10e-9 * math.sqrt(999e3), rel=1e-3)
+
+
+def test_noise_band_is_required():
+    freq = np.logspace(3, 5, 201)
+    with pytest.raises(ValueError):
+        measure.integrated_noise(freq, np.full(freq.size, 10e-9))

@@ -1,0 +1,63 @@
+import pytest
+
+from benches import runner
+
+HEADER = """* tt
+.option seed=1
+.temp -40
+.param vdd=1.62
+.param vcm=0.9
+"""
+
+
+@pytest.fixture
+def run_folder(tmp_path, monkeypatch):
+    (tmp_path / "header.spice").write_text(HEADER)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    return tmp_path
+
+
+def test_header_moves_to_trim_conditions(run_folder):
+    text = runner.header(runner.TRIM_TEMP, runner.TRIM_VDD)
+    assert ".temp 27\n" in text and ".param vdd=1.8\n" in text
+    assert "-40" not in text and "1.62" not in text
+    assert ".param vcm=0.9" in text
+
+
+def test_header_kept_at_corner(run_folder):
+    assert runner.header() == HEADER
+
+
+def test_header_without_temperature_fails(run_folder):
+    (run_folder / "header.spice").write_text(HEADER.replace(".temp -40\n", ""))
+    with pytest.raises(runner.SimulationError):
+        runner.header(runner.TRIM_TEMP)
+
+
+def test_stimulus_takes_the_code():
+    text = runner.stimulus(19)
+    assert ".param code=19\n" in text and ".param code=11" not in text
+
+
+def test_table_drops_repeated_scale(run_folder):
+    (run_folder / "gain.txt").write_text(" 1e3 -6.0 1e3 0.5\n 1e4 -6.1 1e4 0.6\n")
+    freq, gain, phase = runner.table("gain.txt", 2)
+    assert list(freq) == [1e3, 1e4] and list(gain) == [-6.0, -6.1] and list(phase) == [0.5, 0.6]
+
+
+def test_missing_table_fails(run_folder):
+    with pytest.raises(runner.SimulationError):
+        runner.table("gain.txt", 1)
+
+
+def test_table_of_wrong_shape_fails(run_folder):
+    (run_folder / "gain.txt").write_text(" 1e3 -6.0 1e3\n")
+    with pytest.raises(runner.SimulationError):
+        runner.table("gain.txt", 1)
+
+
+def test_garbled_table_fails(run_folder):
+    (run_folder / "gain.txt").write_text(" 1e3 -6.0\n 1e4 nonsense\n")
+    with pytest.raises(ValueError):
+        runner.table("gain.txt", 1)
