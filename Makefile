@@ -32,6 +32,7 @@ pytest: $(VENV)/done cells
 	$(PYTHON) -m pytest -q tests
 
 signoff: $(VENV)/done cells
+	@echo "== signoff/pending"; cat signoff/pending
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 # OUTSIDE CI

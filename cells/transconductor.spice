@@ -41,9 +41,9 @@ Xc8 outn vbpc p8 vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.
 Xr7 vdd e7 vss sky130_fd_pr__res_high_po_1p41 l=66.5
 Xm7 p7 a e7 vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 Xc7 d7 vbpc p7 vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
-Xk7 d7 vbnc n7 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58   $ tt_27 L=0.5 gm/ID 12: 5 uA/um
+Xk7 d7 vbnc n7 vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ tt_27 L=0.5 gm/ID 18: 1.5 uA/um, low VGS so that vbnc leaves Xbn room
 Xd7 n7 d7 sd7 vss sky130_fd_pr__nfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58     $ tt_27 L=4 gm/ID 12: 0.81 uA/um at 7.5 uA
-Xkn outn vbnc xn vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+Xkn outn vbnc xn vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xsn xn d7 ssn vss sky130_fd_pr__nfet_01v8 w=8.55 l=4 ad=2.48 as=2.48 pd=17.68 ps=17.68   $ 0.95 of the PMOS current
 Xcn xn cmc scn vss sky130_fd_pr__nfet_01v8 w=1.125 l=4 ad=0.33 as=0.33 pd=2.83 ps=2.83   $ tt_27 L=4 gm/ID 17: 0.29 uA/um, the remaining 0.375 uA
 
@@ -51,27 +51,27 @@ Xcn xn cmc scn vss sky130_fd_pr__nfet_01v8 w=1.125 l=4 ad=0.33 as=0.33 pd=2.83 p
 Xr9 vdd e9 vss sky130_fd_pr__res_high_po_1p41 l=66.5
 Xm9 p9 b e9 vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 Xc9 d9 vbpc p9 vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
-Xk9 d9 vbnc n9 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+Xk9 d9 vbnc n9 vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xd9 n9 d9 sd9 vss sky130_fd_pr__nfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
-Xkp outp vbnc xp vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+Xkp outp vbnc xp vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xsp xp d9 ssp vss sky130_fd_pr__nfet_01v8 w=8.55 l=4 ad=2.48 as=2.48 pd=17.68 ps=17.68
 Xcp xp cmc scp vss sky130_fd_pr__nfet_01v8 w=1.125 l=4 ad=0.33 as=0.33 pd=2.83 ps=2.83
 
 * NMOS SOURCE DEGENERATION
-* Every NMOS mirror device drops 0.25 V in its source resistor, which cuts its thermal and
+* Every NMOS mirror device drops 0.15 V in its source resistor, which cuts its thermal and
 * flicker noise current into the outputs, where Gm2 puts it straight onto n1 and n2.
-Xrd7 sd7 vss vss sky130_fd_pr__res_high_po_1p41 l=141   $ 33 kOhm at 7.5 uA
-Xrd9 sd9 vss vss sky130_fd_pr__res_high_po_1p41 l=141
-Xrsn ssn vss vss sky130_fd_pr__res_high_po_1p41 l=148.4
-Xrsp ssp vss vss sky130_fd_pr__res_high_po_1p41 l=148.4
-Xrcn scn vss vss sky130_fd_pr__res_high_po_0p35 l=667   $ 0.67 MOhm at 0.375 uA
-Xrcp scp vss vss sky130_fd_pr__res_high_po_0p35 l=667
+Xrd7 sd7 vss vss sky130_fd_pr__res_high_po_1p41 l=84.6   $ 20 kOhm at 7.5 uA, more leaves Xc9 and Xbn no room at ss_hot
+Xrd9 sd9 vss vss sky130_fd_pr__res_high_po_1p41 l=84.6
+Xrsn ssn vss vss sky130_fd_pr__res_high_po_1p41 l=89
+Xrsp ssp vss vss sky130_fd_pr__res_high_po_1p41 l=89
+Xrcn scn vss vss sky130_fd_pr__res_high_po_0p35 l=400   $ 0.4 MOhm at 0.375 uA
+Xrcp scp vss vss sky130_fd_pr__res_high_po_0p35 l=400
 
 * CASCODE BIAS
 Xrbn vdd ebn vss sky130_fd_pr__res_high_po_1p41 l=100
 Xbn vbnc m ebn vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ copy of M4, 5 uA
-Xbnt vbnc vbnc z vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ at the density of the NMOS cascodes
-Xbnb z vss vss sky130_fd_pr__res_high_po_0p35 l=107   $ 107 kOhm, I*R follows the NMOS overdrive plus the 0.25 V of degeneration
+Xbnt vbnc vbnc z vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ at the density of the NMOS cascodes
+Xbnb z vss vss sky130_fd_pr__res_high_po_0p35 l=87   $ 87 kOhm, I*R follows the NMOS overdrive plus the 0.15 V of degeneration
 Xbp vbpc ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xrbp vdd ebp vss sky130_fd_pr__res_high_po_1p41 l=100
 Xbpd vbpc vbpc ebp vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 0.25 V across M4 to M9 at tt
