@@ -1,78 +1,92 @@
 .subckt transconductor inp inn outp outn cmc ibias vdd vss
 
 * BIAS INPUT AND SPLIT TAILS
-Xnb ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ tt_27 L=4 gm/ID 18: 0.23 uA/um at 5 uA
-Xt1 s1 ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58      $ ss_m40 L=4 gm/ID 20: vdsat 0.08 V
-Xt2 s2 ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* The pair runs at three times the bias current with a third of the degeneration, which
+* cuts the input noise power of the tails, Rdeg and the pair to a third; the output current
+* gain gm6*Rf drops to a third to hold Gm. Every device on ibias drops 40 mV in a source
+* resistor, which cuts the tail noise current and keeps the ratios. A larger drop takes
+* the tails of Gm1 into triode at ss_hot on a negative input peak.
+Xnb ibias ibias snb vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58       $ tt_27 L=4 gm/ID 18: 0.23 uA/um at 5 uA
+Xrnb snb vss vss sky130_fd_pr__res_high_po_1p41 l=34.4                                       $ 8 kOhm, 40 mV at 5 uA
+Xt1 s1 ibias st1 vss sky130_fd_pr__nfet_01v8 w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58    $ 15 uA, ss_m40 L=4 gm/ID 20: vdsat 0.08 V
+Xrt1 st1 vss vss sky130_fd_pr__res_high_po_1p41 l=11.5                                       $ 2.7 kOhm, 40 mV at 15 uA
+Xt2 s2 ibias st2 vss sky130_fd_pr__nfet_01v8 w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58
+Xrt2 st2 vss vss sky130_fd_pr__res_high_po_1p41 l=11.5
 
 * INPUT PAIR
-Xm1 a inp s1 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58    $ tt_27 L=4 gm/ID 10.3: 1.0 uA/um, as the bias core
-Xm2 b inn s2 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Keep L at 2.5 um. At L = 4 um the pair's floating
+* capacitance across n1, n2 sits in parallel with the gyrator inductor and raises the
+* ladder_ac shape error to 0.43 dB at 2 MHz.
+Xm1 a inp s1 vss sky130_fd_pr__nfet_01v8_lvt w=14.1 l=2.5 ad=4.09 as=4.09 pd=28.78 ps=28.78    $ W/L 5.6 at 15 uA, 1.5 times the bias core W/L to leave the tails room at ss_hot
+Xm2 b inn s2 vss sky130_fd_pr__nfet_01v8_lvt w=14.1 l=2.5 ad=4.09 as=4.09 pd=28.78 ps=28.78
 
 * DEGENERATION
 * The MIM capacitor across Rdeg adds phase lead that cancels the lag of node A, the
 * PMOS cascodes and the NMOS mirrors at 1 MHz.
-Xrdeg s1 s2 vss sky130_fd_pr__res_high_po_1p41 l=172                                     $ 40 kOhm, gm1*Rdeg/2 = 1
-Xcdeg s1 s2 sky130_fd_pr__cap_mim_m3_1 w=14.7 l=14.7                                         $ 0.44 pF, set on the gm_char phase
+Xrdeg s1 s2 vss sky130_fd_pr__res_high_po_1p41 l=64   $ 15 kOhm, gm1*Rdeg/2 near 1
+Xcdeg s1 s2 sky130_fd_pr__cap_mim_m3_1 w=19 l=19   $ 0.73 pF, set on the gm_char phase
 
 * LOADS WITH LOCAL COMMON-MODE FEEDBACK
 * Every PMOS driven from m, A or B has a source resistor that drops the same voltage, so
 * the gain from A to the outputs is close to the ratio Rf/Rsrc over temperature. The loads
 * are cascoded so that M4 and M6 see the same VSD.
-Xrf1 a m vss sky130_fd_pr__res_high_po_1p41 l=148.7                                        $ 35 kOhm, sets Gm = 25 uS
-Xrf2 b m vss sky130_fd_pr__res_high_po_1p41 l=148.7
-Xr4 vdd e4 vss sky130_fd_pr__res_high_po_1p41 l=100                                      $ 23 kOhm, gm*Rsrc = 1.4
-Xm4 q4 m e4 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ tt_27 L=1 gm/ID 12: 0.45 uA/um at 5 uA
-Xc4 a vbpc q4 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xr5 vdd e5 vss sky130_fd_pr__res_high_po_1p41 l=100
-Xm5 q5 m e5 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xc5 b vbpc q5 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xrf1 a m vss sky130_fd_pr__res_high_po_1p41 l=63.4                                           $ 15 kOhm, sets Gm = 25 uS
+Xrf2 b m vss sky130_fd_pr__res_high_po_1p41 l=63.4
+Xr4 vdd e4 vss sky130_fd_pr__res_high_po_1p41 l=33.3                                         $ 7.7 kOhm, 0.115 V at 15 uA
+Xm4 q4 m e4 vdd sky130_fd_pr__pfet_01v8_lvt w=54 l=1 ad=15.66 as=15.66 pd=108.58 ps=108.58   $ tt_27 L=1 gm/ID 13.5: 0.28 uA/um at 15 uA
+Xc4 a vbpc q4 vdd sky130_fd_pr__pfet_01v8_lvt w=17 l=1 ad=4.93 as=4.93 pd=34.58 ps=34.58   $ W=17 balances M5 at ss_cold against Xc5 at ss_hot
+Xr5 vdd e5 vss sky130_fd_pr__res_high_po_1p41 l=33.3
+Xm5 q5 m e5 vdd sky130_fd_pr__pfet_01v8_lvt w=54 l=1 ad=15.66 as=15.66 pd=108.58 ps=108.58
+Xc5 b vbpc q5 vdd sky130_fd_pr__pfet_01v8_lvt w=17 l=1 ad=4.93 as=4.93 pd=34.58 ps=34.58
 
 * PMOS OUTPUTS
-* The output branches run at 1.5 times the load current, for HD3 at ss_cold.
-Xr6 vdd e6 vss sky130_fd_pr__res_high_po_1p41 l=66.5                                     $ Rsrc/1.5
-Xm6 p6 a e6 vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58   $ tt_27 L=1 gm/ID 12: 0.42 uA/um at 7.5 uA
-Xc6 outp vbpc p6 vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
-Xr8 vdd e8 vss sky130_fd_pr__res_high_po_1p41 l=66.5
-Xm8 p8 b e8 vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
-Xc8 outn vbpc p8 vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+* The output branches run at 5.6 uA, since their noise current lands on n1 and n2 through
+* Gm2; HD3 at ss_cold sets the floor. M4 to M9 run at gm/ID 13.5 for a low VSDAT, which
+* M6 needs at the signal peak at ss_cold.
+Xr6 vdd e6 vss sky130_fd_pr__res_high_po_1p41 l=88.7                                         $ 20 kOhm, 0.115 V at 5.6 uA
+Xm6 p6 a e6 vdd sky130_fd_pr__pfet_01v8_lvt w=20.25 l=1 ad=5.87 as=5.87 pd=41.08 ps=41.08    $ tt_27 L=1 gm/ID 13.5: 0.28 uA/um at 5.6 uA
+Xc6 outp vbpc p6 vdd sky130_fd_pr__pfet_01v8_lvt w=13.5 l=1 ad=3.92 as=3.92 pd=27.58 ps=27.58
+Xr8 vdd e8 vss sky130_fd_pr__res_high_po_1p41 l=88.7
+Xm8 p8 b e8 vdd sky130_fd_pr__pfet_01v8_lvt w=20.25 l=1 ad=5.87 as=5.87 pd=41.08 ps=41.08
+Xc8 outn vbpc p8 vdd sky130_fd_pr__pfet_01v8_lvt w=13.5 l=1 ad=3.92 as=3.92 pd=27.58 ps=27.58
 
 * NMOS OUTPUTS, FROM A INTO OUTN
-Xr7 vdd e7 vss sky130_fd_pr__res_high_po_1p41 l=66.5
-Xm7 p7 a e7 vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
-Xc7 d7 vbpc p7 vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
-Xk7 d7 vbnc n7 vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ tt_27 L=0.5 gm/ID 18: 1.5 uA/um, low VGS so that vbnc leaves Xbn room
-Xd7 n7 d7 sd7 vss sky130_fd_pr__nfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58     $ tt_27 L=4 gm/ID 12: 0.81 uA/um at 7.5 uA
+Xr7 vdd e7 vss sky130_fd_pr__res_high_po_1p41 l=88.7
+Xm7 p7 a e7 vdd sky130_fd_pr__pfet_01v8_lvt w=20.25 l=1 ad=5.87 as=5.87 pd=41.08 ps=41.08
+Xc7 d7 vbpc p7 vdd sky130_fd_pr__pfet_01v8_lvt w=13.5 l=1 ad=3.92 as=3.92 pd=27.58 ps=27.58
+Xk7 d7 vbnc n7 vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ tt_27 L=0.5 gm/ID 18: 0.93 uA/um, low VGS so that vbnc leaves Xbn room
+Xd7 n7 d7 sd7 vss sky130_fd_pr__nfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58          $ tt_27 L=4 gm/ID 12.8: 0.62 uA/um at 5.6 uA
 Xkn outn vbnc xn vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xsn xn d7 ssn vss sky130_fd_pr__nfet_01v8 w=8.55 l=4 ad=2.48 as=2.48 pd=17.68 ps=17.68   $ 0.95 of the PMOS current
-Xcn xn cmc scn vss sky130_fd_pr__nfet_01v8 w=1.125 l=4 ad=0.33 as=0.33 pd=2.83 ps=2.83   $ tt_27 L=4 gm/ID 17: 0.29 uA/um, the remaining 0.375 uA
+Xsn xn d7 ssn vss sky130_fd_pr__nfet_01v8 w=8.4 l=4 ad=2.44 as=2.44 pd=17.38 ps=17.38        $ 0.93 of the PMOS current
+Xcn xn cmc scn vss sky130_fd_pr__nfet_01v8 w=1.125 l=4 ad=0.33 as=0.33 pd=2.83 ps=2.83       $ tt_27 L=4 gm/ID 17: 0.29 uA/um, the remaining 0.375 uA
 
 * NMOS OUTPUTS, FROM B INTO OUTP
-Xr9 vdd e9 vss sky130_fd_pr__res_high_po_1p41 l=66.5
-Xm9 p9 b e9 vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
-Xc9 d9 vbpc p9 vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+Xr9 vdd e9 vss sky130_fd_pr__res_high_po_1p41 l=88.7
+Xm9 p9 b e9 vdd sky130_fd_pr__pfet_01v8_lvt w=20.25 l=1 ad=5.87 as=5.87 pd=41.08 ps=41.08
+Xc9 d9 vbpc p9 vdd sky130_fd_pr__pfet_01v8_lvt w=13.5 l=1 ad=3.92 as=3.92 pd=27.58 ps=27.58
 Xk9 d9 vbnc n9 vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xd9 n9 d9 sd9 vss sky130_fd_pr__nfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
 Xkp outp vbnc xp vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xsp xp d9 ssp vss sky130_fd_pr__nfet_01v8 w=8.55 l=4 ad=2.48 as=2.48 pd=17.68 ps=17.68
+Xsp xp d9 ssp vss sky130_fd_pr__nfet_01v8 w=8.4 l=4 ad=2.44 as=2.44 pd=17.38 ps=17.38
 Xcp xp cmc scp vss sky130_fd_pr__nfet_01v8 w=1.125 l=4 ad=0.33 as=0.33 pd=2.83 ps=2.83
 
 * NMOS SOURCE DEGENERATION
 * Every NMOS mirror device drops 0.15 V in its source resistor, which cuts its thermal and
 * flicker noise current into the outputs, where Gm2 puts it straight onto n1 and n2.
-Xrd7 sd7 vss vss sky130_fd_pr__res_high_po_1p41 l=84.6   $ 20 kOhm at 7.5 uA, more leaves Xc9 and Xbn no room at ss_hot
-Xrd9 sd9 vss vss sky130_fd_pr__res_high_po_1p41 l=84.6
-Xrsn ssn vss vss sky130_fd_pr__res_high_po_1p41 l=89
-Xrsp ssp vss vss sky130_fd_pr__res_high_po_1p41 l=89
+Xrd7 sd7 vss vss sky130_fd_pr__res_high_po_1p41 l=112.8   $ 27 kOhm at 5.6 uA, more leaves Xc9 and Xbn no room at ss_hot
+Xrd9 sd9 vss vss sky130_fd_pr__res_high_po_1p41 l=112.8
+Xrsn ssn vss vss sky130_fd_pr__res_high_po_1p41 l=120.8   $ 28 kOhm at 5.25 uA
+Xrsp ssp vss vss sky130_fd_pr__res_high_po_1p41 l=120.8
 Xrcn scn vss vss sky130_fd_pr__res_high_po_0p35 l=400   $ 0.4 MOhm at 0.375 uA
 Xrcp scp vss vss sky130_fd_pr__res_high_po_0p35 l=400
 
 * CASCODE BIAS
 Xrbn vdd ebn vss sky130_fd_pr__res_high_po_1p41 l=100
-Xbn vbnc m ebn vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ copy of M4, 5 uA
-Xbnt vbnc vbnc z vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ at the density of the NMOS cascodes
+Xbn vbnc m ebn vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58      $ copy of M4, 5 uA
+Xbnt vbnc vbnc z vss sky130_fd_pr__nfet_01v8 w=5.4 l=0.5 ad=1.57 as=1.57 pd=11.38 ps=11.38        $ at the density of the NMOS cascodes
 Xbnb z vss vss sky130_fd_pr__res_high_po_0p35 l=87   $ 87 kOhm, I*R follows the NMOS overdrive plus the 0.15 V of degeneration
-Xbp vbpc ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xbp vbpc ibias sbp vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xrsbp sbp vss vss sky130_fd_pr__res_high_po_1p41 l=34.4                                      $ as Xrnb
 Xrbp vdd ebp vss sky130_fd_pr__res_high_po_1p41 l=100
 Xbpd vbpc vbpc ebp vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 0.25 V across M4 to M9 at tt
 

@@ -6,7 +6,7 @@ from model import ladder as ladder_model
 BITS = 5
 DEFAULT_CODE = 11
 TONE = ladder_model.FC_TARGET
-STEP_RISE = 0.029                   # s, capacitance rise from code 0 to code 1
+STEP_RISE = 0.0297                  # s, capacitance rise from code 0 to code 1
 TIE = 1e-6                          # cutoffs this close to equal count as a tie
 
 

@@ -11,10 +11,10 @@ FIXED_FF = {"n1": 150.0, "n2": 150.0, "cp": 100.0, "cn": 100.0}
 
 # BANK TARGETS
 # The default code is placed at 1.02 MHz at tt, the centre of the process
-# window. Banks sized for 1.00 MHz gave 990.6 kHz in ladder_ac at tt, from
-# the fixed loads and Gm, so the targets carry that ratio too.
+# window. Banks sized for it gave 1012.3 kHz in ladder_ac at tt, from the
+# fixed loads and Gm, so the targets carry that ratio too.
 FC = 1.02e6
-FC_SEEN_RATIO = 0.9906
+FC_SEEN_RATIO = 0.9831
 R = 40e3
 C_LADDER_FF = FC_SEEN_RATIO * 1e15 / (2 * math.pi * FC * R)  # C1 = C2
 C_GYRATOR_FF = 4 * C_LADDER_FF  # 2 L Gm^2 per grounded bank, with Gm = 1/R
@@ -24,7 +24,10 @@ BANKS = [  # node, capacitance at the default code (fF), unit scale
     ("cp", C_GYRATOR_FF, 4),
     ("cn", C_GYRATOR_FF, 4),
 ]
-STEP = 0.029  # rise from code 0 to code 1
+# The banks alone give s = 2.90% a span down of 30.6%, but trim_sweep read 29.9% on
+# the ladder, because Gm phase and losses move the measured cutoff with the code. The
+# capacitance rise from code 0 to code 1 is therefore set a little above 2.90%.
+STEP = 0.0297  # rise from code 0 to code 1
 DEFAULT_CODE = 11
 BITS = 5
 
