@@ -27,7 +27,7 @@ case, and what it showed on the schematic is in ``doc/failures.rst`` and in the 
      - M4, M5 as pfet_01v8 need 1.3 V of VSG at ss_cold, which leaves the pair's drains at 0.3 V.
      - high
      - pfet_01v8_lvt for M4, M5, every PMOS driven from nodes A and B, and the PMOS mirrors of the buffer and cmfb.
-     - ``make headroom`` (``gyrator_headroom`` at ss_cold)
+     - ``make headroom`` (``gyrator_headroom`` at ss_cold, 52.9 mV of least margin)
    * - 3
      - n1 and n2 carry the signal's common mode, so Gm1's input falls to 0.85 V on a negative peak and a tail
        budget of 0.85 V leaves nothing.
@@ -84,17 +84,19 @@ case, and what it showed on the schematic is in ``doc/failures.rst`` and in the 
      - Driving Gm2's common-mode control from the live cmfb output injects the loop's noise into n1 and n2, whose
        common mode is the signal, with a gain near 2 at 1 MHz (about 145 uV rms at out).
      - high
-     - Gm2's control is a copy of the cmfb output through an RC low-pass in cmfb, so only its DC part is kept.
-     - ``ladder_noise`` at tt and ss_hot
+     - Gm2's control is a copy of the cmfb output through a 10 kHz RC low-pass in cmfb, so only its DC part is
+       kept. The common-mode devices carry 0.05 of each output current and have source resistors, so what is left
+       of their gate noise reaches the outputs with little gain.
+     - ``ladder_noise`` at tt and ss_hot (70.9 and 89.2 uV)
    * - 14
      - The headroom budget was set at ss_cold with high resistors, but the constant-gm bias gives the highest
        overdrives with low resistors, where VGS + VDSAT of the tail grows to about 0.91 V.
      - high
-     - Headroom is checked at the crossing ss, 1.62 V, -40 C with low resistors and capacitors (ss_cold_plow).
-     - ``make headroom`` (``gyrator_headroom`` at ss_cold_plow)
+     - The tails were sized for that crossing (ss_cold_plow), which is a corner of the offline configuration.
+     - ``make headroom`` (``gyrator_headroom`` at ss_cold_plow, 64.8 mV of least margin)
    * - 15
      - ladder_thd and ladder_noise at the default code read THD about 3 dB too good at ff_cold and noise low at
        ss_hot, because the cutoff sits far from 1 MHz there.
      - medium
      - Both benches first call the trim procedure at 27 C and 1.80 V for the same process and mismatch sample.
-     - ``ladder_thd`` and ``ladder_noise`` (each prints the code it used)
+     - ``ladder_thd`` and ``ladder_noise`` (each prints the code it used, 1 at ss_cold and ss_hot and 28 at ff_cold)

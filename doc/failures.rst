@@ -11,14 +11,19 @@ Transconductor and gyrator core
   A MIM capacitor across Rdeg adds phase lead; the lag is within 0.5 degree at every corner.
 - Gm R drifted by 6 to 7% over temperature. M6 copied M4 at a different VSD, and the PMOS gm/ID tracks the NMOS bias
   core poorly. The loads are now cascoded and every PMOS driven from m, A or B has a source resistor, so the gain
-  from A to the outputs is close to a resistor ratio. The drift is +3.0% at ss_hot and -6.2% at ss_cold, against a
-  budget of 3%, and about 2 points of it follow the bias current's supply sensitivity. Still open.
+  from A to the outputs is close to a resistor ratio. The drift was then +3.0% at ss_hot and -6.2% at ss_cold,
+  against a budget of 3%, and about 2 points of it follow the bias current's supply sensitivity. It is still open:
+  the trimmed cutoff at ss_cold is -6.0%.
+- At ff, 1.62 V, 125 C the load cascode Xc5 is 166 mV short of the headroom rule. M5 and Xc5 share VSG(M5), less a
+  0.115 V source drop. A cascode bias diode at L = 1 um instead of 4 um tracked the cascodes better but left M5 26 mV
+  short at ss_cold, so it was not kept. Still open.
 - Ro was 10 MOhm at ss_hot, with the PMOS output cascode at the edge of saturation. vbpc was resized and the cascodes
-  moved to L = 1 um. Ro is now 25 MOhm at ss_hot, above the 20 MOhm floor of the loss budget.
+  moved to L = 1 um. After the rebuild for noise below, Ro is 38.9 MOhm at ss_hot and 21.6 MOhm at ff, 1.62 V, 125 C.
 - Gm read 29 uS after the bias cell changed, because Rf had been tuned against an early bias at 3.97 uA. Rf was
   retuned against the current bias cell.
 - HD3 was -51.1 dBc at ss_cold (``gm_hd3``, 51 mV peak, 200 kHz), with the class AB stage close to the pair's own
-  distortion. The output branches run at 1.5 times the load current and Rdeg went from 28 to 40 kOhm; HD3 is -57.0 dBc.
+  distortion. The output branches ran at 1.5 times the load current and Rdeg went from 28 to 40 kOhm, for -57.0 dBc.
+  After the rebuild for noise HD3 is -56.0 dBc at ss_cold.
 - The PMOS that sets vbnc had 20 mV of margin at ss_hot, since the diode's VGS rises when hot. The diode now has a
   res_high_po in series whose drop follows the NMOS overdrive.
 - The tails had 42 mV of margin at ss_hot with a VDSAT of 0.165 V. The tails and the ibias diode were widened to
@@ -43,13 +48,32 @@ through Gm2's common-mode devices. Three attempts were made on the schematic:
    with 84 degrees of margin.
 
 The 0.25 V drops of attempt 1 did not fit at ss_hot. ``gyrator_headroom`` found Xbn, the PMOS that feeds the vbnc
-diode, 91 mV into triode there, and ``ladder_thd`` at ss_hot fell from -73.6 to -50.7 dBc. The drops are now 0.15 V,
-and the NMOS cascodes and the vbnc diode are four times wider, so that vbnc sits lower. The least margin at ss_hot is
-51 mV, Ro at ss_hot rose to 25 MOhm, and the noise is 102.5 uV at tt and 131 uV at ss_hot.
+diode, 91 mV into triode there, and ``ladder_thd`` at ss_hot fell from -73.6 to -50.7 dBc. With 0.15 V drops and
+NMOS cascodes four times wider (so that vbnc sits lower) the least margin at ss_hot came back to 51 mV, but the noise
+rose again to 102.5 uV at tt and 131 uV at ss_hot.
 
-What is left is mostly the split tails. With Rdeg between the two sources, each tail's noise current reaches the
+What was left was mostly the split tails. With Rdeg between the two sources, each tail's noise current reaches the
 output as an input voltage of about i_t Rdeg, and the tails run near gm/ID 20 because the input falls to 0.85 V on a
-negative peak and VGS + VDSAT(tail) must stay under 0.80 V at ss_cold.
+negative peak. The pair was then rebuilt around that:
+
+4. The pair runs at three times the bias current (15 uA a side) with a third of the degeneration (Rdeg 15 kOhm), and
+   Rf drops to 15 kOhm so that the output current gain is about a third and Gm stays at 25 uS. This cuts the input
+   noise power of the tails, Rdeg and the pair to about a third. The output branches went from 7.5 to 5.6 uA, and
+   every device on ibias got a 40 mV source resistor. On its own this gave 85 uV at ss_hot and 66 uV at tt.
+5. Lowering the output branches to 3.75 uA gave 83 uV but HD3 of -49.9 dBc at ss_cold, because HD3 follows the output
+   current swing against its bias. At 0.75 of the old current HD3 was -54.8 dBc with 45 mV of margin on M6.
+6. Cutting the output current gain with larger PMOS source resistors (0.31 V) raised the noise to 163 uV, because
+   Xbn and the Xc7 chain went into triode at ss_hot and the bias noise was no longer rejected.
+7. A pair at L = 4 um met noise and HD3, but its floating gate capacitance across n1 and n2 stands in parallel with the
+   inductor and raised the shape error to 0.43 dB at 2 MHz. L = 2.5 um gives 0.1 to 0.24 dB.
+8. Attempt 4 with the 0.25 V mirror drops of attempt 1 left Xbn 72 mV and the tails of Gm1 21 mV short at ss_hot. The
+   mirror drops went back to 0.15 V with the wide cascodes, the pair was widened to 1.5 times the bias core W/L so that
+   its VGS leaves the tails room, and Xc4, Xc5 were narrowed to W = 17 um to balance M5 at ss_cold against Xc5 at
+   ss_hot. The least margin is 52.9 mV at ss_cold and 50.6 mV at ss_hot, and the noise is 71 uV at tt and 89.5 uV at
+   ss_hot (``ladder_noise``, schematic). The lead capacitor across Rdeg was retrimmed to 0.73 pF.
+
+The common-mode devices carry 0.375 uA each at 4.5 um^2 of gate, under the 20 um^2 asked for flicker noise; the
+breakdown does not show them among the larger parts.
 
 Bias and buffer
 ---------------
@@ -84,7 +108,12 @@ Trim banks and terminations
   built from unit devices and s spreads from 2.86 to 2.94%.
 - At L = 0.15 um the 40 trim inverters leaked 1.6 uA at ff, 1.62 V, 125 C. At L = 0.5 um they leak under 1 nA.
 - The default code first gave 990.6 kHz at tt (``ladder_ac``) with banks sized for 1.00 MHz, from the fixed node loads
-  and Gm. The bank targets now carry that ratio and aim at 1.02 MHz; ``ladder_ac`` gives 1.019 MHz.
+  and Gm. The bank targets now carry the ratio seen in ``ladder_ac`` and aim at 1.02 MHz.
+- After the transconductor was rebuilt for noise, ``trim_sweep`` read a span down of 29.9% at ss_cold, ss_hot and
+  ff_cold against the 30% row. The node capacitances, measured by AC with the other three ladder nodes held, gave
+  s = 2.92% and a capacitive span down of 30.6%, so the remaining 0.7% comes from Gm phase and losses, which move the
+  measured cutoff with the code. The banks now aim at s = 2.97%, for a span down of 30.3 to 30.4% and a largest step
+  of 2.82%.
 
 Benches
 -------

@@ -29,7 +29,35 @@ the passive prototype, and a 5-bit trim code moves every capacitor bank at once.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/filter.toml`, the run that CI makes, on the schematic of this revision (no layout
+exists yet, so nothing here is extracted). Each row is the worst over the corners tt, ss_cold, ss_hot and ff_cold,
+or over five mismatch samples at tt where the row says so.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Cutoff after trim, error from 1.00 MHz | within 12% | -6.04% | ss_cold |
+| Cutoff after trim, five mismatch samples | within 12% | -1.04% | tt |
+| Cutoff before trim, at code 11 (reported) | none | -26.5% to +34.8% | ss_cold, ff_cold |
+| Passband peaking after trim | at most 0.5 dB | 0.013 dB | ss_hot |
+| Trim span up from code 11 | at least 30% | 31.5% | ss_hot |
+| Trim span down from code 11 | at least 30% | 30.3% | ss_hot |
+| Largest trim step | at most 3% | 2.82% | ff_cold |
+| THD, 200 kHz, 100 mV peak | at most -40 dBc | -56.8 dBc | ss_cold |
+| Output noise, 1 kHz to 1 MHz | at most 100 uV | 89.2 uV | ss_hot (70.9 uV at tt) |
+| Supply current | at most 400 uA | 222 uA | tt |
+| Buffer phase margin into 2 pF | at least 55 deg | 70.6 deg | ff_cold |
+| Common-mode loop phase margin | at least 45 deg | 84.1 deg | ss_cold |
+| Bias settling after a 1 us ramp | at most 20 us | 1.33 us | ss_cold |
+| Shape against Butterworth, 10 kHz to 2 MHz | at most 1 dB | 0.23 dB | tt |
+| 6 MHz rejection from a supply ramp | at least 30 dB | 41.9 dB | ff_cold |
+
+The verdict is SIGNOFF OPEN. Every transistor row is met. The two model rows wait for the model, and the stretch row
+of 6% on the trimmed cutoff misses at ss_cold (-6.04%). `signoff/pending` lists these with the parts not built yet.
+
+![AC response at tt](doc/ladder_ac_tt.png)
+
+The plot is the main job's run (`make ac`): the schematic at tt and code 11, with a cutoff of 1.020 MHz and a shape
+error of 0.23 dB.
 
 ## Pins
 
