@@ -4,9 +4,8 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from benches import runner  # noqa: E402
-from benches.ladder_trim import tone_gain  # noqa: E402
-from model import measure, trim  # noqa: E402
+from benches.ladder_trim import at_trimmed_code  # noqa: E402
+from model import measure  # noqa: E402
 
 NOISE = """Vdd vdd 0 {vdd}
 Vin src 0 dc {vcm} ac 1
@@ -20,10 +19,7 @@ wrdata noise.txt onoise_spectrum
 
 
 def main():
-    code, _ = trim.trim(tone_gain)
-    runner.run("noise", NOISE, code)
-    freq, density = runner.table("noise.txt", 1)
-    print(f"code = {code}")
+    freq, density = at_trimmed_code("noise", NOISE, 1)
     print(f"noise_uv = {measure.integrated_noise(freq, density) * 1e6:.2f}")
 
 

@@ -4,9 +4,8 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from benches import runner  # noqa: E402
-from benches.ladder_trim import tone_gain  # noqa: E402
-from model import measure, trim  # noqa: E402
+from benches.ladder_trim import at_trimmed_code  # noqa: E402
+from model import measure  # noqa: E402
 
 FREQUENCY = 200e3
 PEAK = 0.100
@@ -24,10 +23,7 @@ wrdata thd.txt v(out)
 
 
 def main():
-    code, _ = trim.trim(tone_gain)
-    runner.run("thd", TRANSIENT, code)
-    time, out = runner.table("thd.txt", 1)
-    print(f"code = {code}")
+    time, out = at_trimmed_code("thd", TRANSIENT, 1)
     print(f"thd_db = {measure.thd_db(time, out, FREQUENCY, PERIODS):.2f}")
 
 

@@ -15,6 +15,14 @@ def tone_gain(code):
     return float(gain[0])
 
 
+def at_trimmed_code(name, body, columns):
+    """Trims at 27 C and 1.80 V, then runs body at the corner with that code; body writes NAME.txt."""
+    code, _ = trim.trim(tone_gain)
+    runner.run(name, body, code)
+    print(f"code = {code}")
+    return runner.table(f"{name}.txt", columns)
+
+
 def response(code, name):
     runner.run(name, runner.ac_deck("dec 50 1k 10meg", f"{name}.txt"), code)
     freq, gain = runner.table(f"{name}.txt", 1)

@@ -40,7 +40,7 @@ of the class AB outputs, the split tails, and the 4 MOhm resistor of the cmr low
 through Gm2's common-mode devices. Three attempts were made on the schematic:
 
 1. Every NMOS mirror and common-mode device got a source resistor dropping 0.25 V, and the cmfb replica diode the
-   same. Noise fell to 110 uV at tt. The mirror pole moved down, so the lead capacitor across Rdeg was retrimmed from
+   same. Noise fell to 110 uV at tt. The mirror pole moved down, so the phase-lead capacitor across Rdeg was retrimmed from
    0.34 to 0.44 pF to bring the Gm phase back to 0.05 degree at tt (the shape error had risen to 0.36 dB).
 2. The NMOS mirrors carry 0.9 of the PMOS current instead of 0.8 and the cmc devices the rest. A common-mode change
    at nodes A and B (bias and tail noise) then leaks half as much into the outputs. 101 uV at tt, with Rf retuned.
@@ -70,7 +70,7 @@ negative peak. The pair was then rebuilt around that:
    mirror drops went back to 0.15 V with the wide cascodes, the pair was widened to 1.5 times the bias core W/L so that
    its VGS leaves the tails room, and Xc4, Xc5 were narrowed to W = 17 um to balance M5 at ss_cold against Xc5 at
    ss_hot. The least margin is 52.9 mV at ss_cold and 50.6 mV at ss_hot, and the noise is 71 uV at tt and 89.5 uV at
-   ss_hot (``ladder_noise``, schematic). The lead capacitor across Rdeg was retrimmed to 0.73 pF.
+   ss_hot (``ladder_noise``, schematic). The phase-lead capacitor across Rdeg was retrimmed to 0.73 pF.
 
 The common-mode devices carry 0.375 uA each at 4.5 um^2 of gate, under the 20 um^2 asked for flicker noise; the
 breakdown does not show them among the larger parts.
