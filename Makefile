@@ -26,7 +26,7 @@ ac: $(VENV)/done cells
 	$(PYTHON) tools/plot_ac.py build/signoff/filter.sim.ladder_ac/spec/ladder_ac/$(CORNER)/ladder_ac.txt doc/ladder_ac_$(CORNER).png
 
 # TESTS AND SIGN-OFF
-test: pytest signoff
+test: tables pytest signoff
 
 pytest: $(VENV)/done cells
 	$(PYTHON) -m pytest -q tests
