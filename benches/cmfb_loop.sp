@@ -11,10 +11,14 @@ Xdbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 
 Vsrc src 0 {vcm}
 Rsrc src in 400
 Xterm in n1 n2 vcm 0 terminations
-Xc1 n1 0 sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5
-Xc2 n2 0 sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5
-Xcp cp 0 sky130_fd_pr__cap_mim_m3_1 w=89 l=89
-Xcn cn 0 sky130_fd_pr__cap_mim_m3_1 w=89 l=89
+* BANKS AT THE DEFAULT CODE
+Xbank n1 n2 cp cn trim4 trim3 trim2 trim1 trim0 vdd 0 cap_trim
+Vhigh high 0 {vdd}
+Rtrim4 0 trim4 1k
+Rtrim3 high trim3 1k
+Rtrim2 0 trim2 1k
+Rtrim1 high trim1 1k
+Rtrim0 high trim0 1k
 
 .include cells/gyrator_core.spice
 
