@@ -4,7 +4,8 @@ Offline runs
 These runs are too long or too many for CI, or cover the crossings that CI does not run. They are made with
 ``signoff sim benches/offline.toml BENCH --corner CORNER`` on the schematic (no layout exists yet); ``make headroom``
 and ``make linearity`` run the two that the design review asks for. The figures below come from one run of every
-bench at the seven corners on the revision that added this page. The crossings are
+bench at the seven corners. The common-mode loop was run again once its bench loaded the core with the trim
+banks. The crossings are
 
 - ss_cold_plow: ss, 1.62 V, -40 C, resistors and capacitors low (the constant-gm bias then gives the highest
   overdrives),
@@ -85,7 +86,7 @@ Block figures
      - 73.1
      - 75.3
      - 18.1
-     - 84.6
+     - 84.7
      - 1.13
    * - ss_cold
      - 21.25
@@ -93,7 +94,7 @@ Block figures
      - 54.5
      - 86.9
      - 17.3
-     - 84.1
+     - 84.2
      - 1.33
    * - ss_hot
      - 21.97
@@ -101,7 +102,7 @@ Block figures
      - 38.9
      - 79.0
      - 22.9
-     - 84.8
+     - 84.9
      - 1.32
    * - ff_cold
      - 29.23
@@ -117,7 +118,7 @@ Block figures
      - 47.3
      - 72.6
      - 14.9
-     - 83.9
+     - 84.0
      - 1.31
    * - ff_hot_vlow
      - 23.41
@@ -125,7 +126,7 @@ Block figures
      - 21.6
      - 72.6
      - 21.8
-     - 85.0
+     - 85.1
      - 1.19
    * - ff_phigh
      - 21.39
@@ -133,7 +134,7 @@ Block figures
      - 84.6
      - 81.4
      - 19.4
-     - 84.9
+     - 85.0
      - 1.07
 
 Gm follows 1/R of the resistor corner, which is what the trim takes out at 27 C.

@@ -46,7 +46,7 @@ or over five mismatch samples at tt where the row says so.
 | Output noise, 1 kHz to 1 MHz | at most 100 uV | 89.2 uV | ss_hot (70.9 uV at tt) |
 | Supply current | at most 400 uA | 222 uA | tt |
 | Buffer phase margin into 2 pF | at least 55 deg | 70.6 deg | ff_cold |
-| Common-mode loop phase margin | at least 45 deg | 84.1 deg | ss_cold |
+| Common-mode loop phase margin | at least 45 deg | 84.2 deg | ss_cold |
 | Bias settling after a 1 us ramp | at most 20 us | 1.33 us | ss_cold |
 | Shape against Butterworth, 10 kHz to 2 MHz | at most 1 dB | 0.23 dB | tt |
 | 6 MHz rejection from a supply ramp | at least 30 dB | 41.9 dB | ff_cold |
