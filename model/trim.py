@@ -6,6 +6,9 @@ from model import ladder as ladder_model
 BITS = 5
 DEFAULT_CODE = 11
 TONE = ladder_model.FC_TARGET
+# The banks alone at s = 2.90% give a span down of 30.6%, but trim_sweep read 29.9% on
+# the ladder, because Gm phase and losses move the measured cutoff with the code. The
+# capacitance rise from code 0 to code 1 is therefore set a little above 2.90%.
 STEP_RISE = 0.0297                  # s, capacitance rise from code 0 to code 1
 TIE = 1e-6                          # cutoffs this close to equal count as a tie
 

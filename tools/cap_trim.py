@@ -1,7 +1,12 @@
 #!/usr/bin/env python3
 
 import math
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from model.trim import BITS, DEFAULT_CODE, STEP_RISE  # noqa: E402
 
 # FIXED LOAD FROM THE OTHER BLOCKS, fF
 # Transconductor gates and drains, buffer input, cmfb sense resistors and
@@ -24,12 +29,7 @@ BANKS = [  # node, capacitance at the default code (fF), unit scale
     ("cp", C_GYRATOR_FF, 4),
     ("cn", C_GYRATOR_FF, 4),
 ]
-# The banks alone give s = 2.90% a span down of 30.6%, but trim_sweep read 29.9% on
-# the ladder, because Gm phase and losses move the measured cutoff with the code. The
-# capacitance rise from code 0 to code 1 is therefore set a little above 2.90%.
-STEP = 0.0297  # rise from code 0 to code 1
-DEFAULT_CODE = 11
-BITS = 5
+STEP = STEP_RISE  # rise from code 0 to code 1, shared with the trim procedure
 
 # MIM
 # cap_mim_m3_1 as the continuous corner models give it at tt: 2.00 fF/um^2
