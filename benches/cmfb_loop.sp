@@ -10,7 +10,7 @@ Xdbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 
 * LADDER AROUND THE CORE
 Vsrc src 0 {vcm}
 Rsrc src in 400
-Xterm in n1 n2 vcm 0 terminations
+Xterm in n1 n2 vcm 0 vdd 0 terminations
 * BANKS AT THE DEFAULT CODE
 Xbank n1 n2 cp cn trim4 trim3 trim2 trim1 trim0 vdd 0 cap_trim
 Vhigh high 0 {vdd}
@@ -24,7 +24,7 @@ Rtrim0 high trim0 1k
 
 * CORE AND LOOP, BROKEN AT CMC
 * Tian's method: a voltage probe in series and a current probe at the core side.
-Xcore n1 n2 cp cn cmc_core cmr ib_gm1 ib_gm2 vdd 0 gyrator_core
+Xcore n1 n2 cp cn cmc_core cmr ib_gm1 ib_gm2 0 vdd 0 gyrator_core
 Xcmfb cp cn vcm cmc_fb cmr ib_cmfb vdd 0 cmfb
 Vprobe cmc_fb cmc_core dc 0 ac 0
 Iprobe 0 cmc_core dc 0 ac 0

@@ -15,7 +15,9 @@ Vip inp vcm dc 0 ac 0.5
 Vin inn vcm dc 0 ac -0.5
 Vop outp vcm dc 0 ac 0
 Von outn vcm dc 0 ac 0
-Xdut inp inn outp outn cmc ib vddg 0 transconductor
+.param range_pin=0
+Vrange range 0 {vdd*range_pin}
+Xdut inp inn outp outn cmc ib range vddg 0 transconductor
 
 * The output common mode is held by a slow bench loop that nulls the summed output current,
 * so cmc carries no signal.
@@ -47,5 +49,17 @@ alter von acmag=1
 ac dec 20 100 10Meg
 let ron = -1e-6/real(i(von))
 meas ac ro_mohm find ron at=1k
+
+* 250 KHZ RANGE
+alter von acmag=0
+alter vip acmag=0.5
+alter vin acmag=-0.5
+alterparam range_pin=1
+reset
+ac dec 20 100 10Meg
+let gmag = mag(i(vop))*1e6
+let gphase = -180/pi*cph(i(vop))
+meas ac gm_250k_us find gmag at=1k
+meas ac phase_250k_deg find gphase at=250k
 .endc
 .end

@@ -17,7 +17,7 @@ Vip inp vcm dc 0 sin(0 {vpk} {fin})
 Vin inn vcm dc 0 sin(0 {-vpk} {fin})
 Vop outp vcm 0
 Von outn vcm 0
-Xdut inp inn outp outn cmc ib vdd 0 transconductor
+Xdut inp inn outp outn cmc ib 0 vdd 0 transconductor
 
 * Output common mode held by a frozen bench loop, as in gm_char
 Bcm cmc_set 0 V = 0.6 + 1e6*(i(Vop) + i(Von))

@@ -6,12 +6,13 @@
 .param b1={floor(code/2)-2*floor(code/4)}
 .param b0={code-2*floor(code/2)}
 .param ramp=1u
+.param range_pin=0
 
-Xdut in out vcm trim4 trim3 trim2 trim1 trim0 vdd 0 ladder_filter
+Xdut in out vcm trim4 trim3 trim2 trim1 trim0 range vdd 0 ladder_filter
 Cload out 0 2p
 Rsource src in 400
 
-* REFERENCE AND TRIM PINS
+* REFERENCE, TRIM AND RANGE PINS
 Vcm vcm_drive 0 {vcm}
 Rvcm vcm_drive vcm 100
 Vtrim4 trim4_drive 0 dc {vdd*b4} pwl(0 0 {ramp} {vdd*b4})
@@ -24,3 +25,5 @@ Rtrim3 trim3_drive trim3 1k
 Rtrim2 trim2_drive trim2 1k
 Rtrim1 trim1_drive trim1 1k
 Rtrim0 trim0_drive trim0 1k
+Vrange range_drive 0 dc {vdd*range_pin} pwl(0 0 {ramp} {vdd*range_pin})
+Rrange range_drive range 1k

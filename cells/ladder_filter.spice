@@ -1,8 +1,8 @@
-.subckt ladder_filter in out vcm trim4 trim3 trim2 trim1 trim0 vdd vss
+.subckt ladder_filter in out vcm trim4 trim3 trim2 trim1 trim0 range vdd vss
 * LADDER
-Xterm in n1 n2 vcm vss terminations
+Xterm in n1 n2 vcm range vdd vss terminations
 Xbank n1 n2 cp cn trim4 trim3 trim2 trim1 trim0 vdd vss cap_trim
-Xgyrator n1 n2 cp cn cmc cmr ib_gm1 ib_gm2 vdd vss gyrator_core
+Xgyrator n1 n2 cp cn cmc cmr ib_gm1 ib_gm2 range vdd vss gyrator_core
 Xcmfb cp cn vcm cmc cmr ib_cmfb vdd vss cmfb
 
 * BIAS AND OUTPUT

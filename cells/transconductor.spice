@@ -1,4 +1,4 @@
-.subckt transconductor inp inn outp outn cmc ibias vdd vss
+.subckt transconductor inp inn outp outn cmc ibias range vdd vss
 
 * BIAS INPUT AND SPLIT TAILS
 * The pair runs at three times the bias current with a third of the degeneration, which
@@ -30,8 +30,14 @@ Xcdeg s1 s2 sky130_fd_pr__cap_mim_m3_1 w=19 l=19   $ 0.73 pF, set on the gm_char
 * Every PMOS driven from m, A or B has a source resistor that drops the same voltage, so
 * the gain from A to the outputs is close to the ratio Rf/Rsrc over temperature. The loads
 * are cascoded so that M4 and M6 see the same VSD.
-Xrf1 a m vss sky130_fd_pr__res_high_po_1p41 l=63.4                                           $ 15 kOhm, sets Gm = 25 uS
-Xrf2 b m vss sky130_fd_pr__res_high_po_1p41 l=63.4
+Xrf1a a fa1 vss sky130_fd_pr__res_high_po_1p41 l=14.95     $ four sections of 3.75 kOhm, 15 kOhm sets Gm = 25 uS
+Xrf1b fa1 fa2 vss sky130_fd_pr__res_high_po_1p41 l=14.95
+Xrf1c fa2 ta vss sky130_fd_pr__res_high_po_1p41 l=14.95
+Xrf1d ta m vss sky130_fd_pr__res_high_po_1p41 l=14.95      $ ta carries a quarter of the signal at A
+Xrf2a b fb1 vss sky130_fd_pr__res_high_po_1p41 l=14.95
+Xrf2b fb1 fb2 vss sky130_fd_pr__res_high_po_1p41 l=14.95
+Xrf2c fb2 tb vss sky130_fd_pr__res_high_po_1p41 l=14.95
+Xrf2d tb m vss sky130_fd_pr__res_high_po_1p41 l=14.95
 Xr4 vdd e4 vss sky130_fd_pr__res_high_po_1p41 l=33.3                                         $ 7.7 kOhm, 0.115 V at 15 uA
 Xm4 q4 m e4 vdd sky130_fd_pr__pfet_01v8_lvt w=54 l=1 ad=15.66 as=15.66 pd=108.58 ps=108.58   $ tt_27 L=1 gm/ID 13.5: 0.28 uA/um at 15 uA
 Xc4 a vbpc q4 vdd sky130_fd_pr__pfet_01v8_lvt w=17 l=1 ad=4.93 as=4.93 pd=34.58 ps=34.58   $ W=17 balances M5 at ss_cold against Xc5 at ss_hot
@@ -39,20 +45,38 @@ Xr5 vdd e5 vss sky130_fd_pr__res_high_po_1p41 l=33.3
 Xm5 q5 m e5 vdd sky130_fd_pr__pfet_01v8_lvt w=54 l=1 ad=15.66 as=15.66 pd=108.58 ps=108.58
 Xc5 b vbpc q5 vdd sky130_fd_pr__pfet_01v8_lvt w=17 l=1 ad=4.93 as=4.93 pd=34.58 ps=34.58
 
+* RANGE SELECT
+* The output gates take node A (B) in the 1 MHz range and the quarter tap of Rf in the
+* 250 kHz range, which divides Gm by four. The gates carry no current, so only Ron
+* times the output gate capacitance adds lag (0.1 degree at 1 MHz). A PMOS switch
+* across Rf would sit below threshold at ss_cold, where node A is near 0.77 V.
+Xinv1p rb range vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ NOT range
+Xinv1n rb range vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xinv2p rr rb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26       $ range, buffered
+Xinv2n rr rb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xsan a rb ga vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ on at range = 0
+Xsap a rr ga vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xstan ta rr ga vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ on at range = 1
+Xstap ta rb ga vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsbn b rb gb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsbp b rr gb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xstbn tb rr gb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xstbp tb rb gb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * PMOS OUTPUTS
 * The output branches run at 5.6 uA, since their noise current lands on n1 and n2 through
 * Gm2; HD3 at ss_cold sets the floor. M4 to M9 run at gm/ID 13.5 for a low VSDAT, which
 * M6 needs at the signal peak at ss_cold.
 Xr6 vdd e6 vss sky130_fd_pr__res_high_po_1p41 l=88.7                                         $ 20 kOhm, 0.115 V at 5.6 uA
-Xm6 p6 a e6 vdd sky130_fd_pr__pfet_01v8_lvt w=20.25 l=1 ad=5.87 as=5.87 pd=41.08 ps=41.08    $ tt_27 L=1 gm/ID 13.5: 0.28 uA/um at 5.6 uA
+Xm6 p6 ga e6 vdd sky130_fd_pr__pfet_01v8_lvt w=20.25 l=1 ad=5.87 as=5.87 pd=41.08 ps=41.08    $ tt_27 L=1 gm/ID 13.5: 0.28 uA/um at 5.6 uA
 Xc6 outp vbpc p6 vdd sky130_fd_pr__pfet_01v8_lvt w=13.5 l=1 ad=3.92 as=3.92 pd=27.58 ps=27.58
 Xr8 vdd e8 vss sky130_fd_pr__res_high_po_1p41 l=88.7
-Xm8 p8 b e8 vdd sky130_fd_pr__pfet_01v8_lvt w=20.25 l=1 ad=5.87 as=5.87 pd=41.08 ps=41.08
+Xm8 p8 gb e8 vdd sky130_fd_pr__pfet_01v8_lvt w=20.25 l=1 ad=5.87 as=5.87 pd=41.08 ps=41.08
 Xc8 outn vbpc p8 vdd sky130_fd_pr__pfet_01v8_lvt w=13.5 l=1 ad=3.92 as=3.92 pd=27.58 ps=27.58
 
 * NMOS OUTPUTS, FROM A INTO OUTN
 Xr7 vdd e7 vss sky130_fd_pr__res_high_po_1p41 l=88.7
-Xm7 p7 a e7 vdd sky130_fd_pr__pfet_01v8_lvt w=20.25 l=1 ad=5.87 as=5.87 pd=41.08 ps=41.08
+Xm7 p7 ga e7 vdd sky130_fd_pr__pfet_01v8_lvt w=20.25 l=1 ad=5.87 as=5.87 pd=41.08 ps=41.08
 Xc7 d7 vbpc p7 vdd sky130_fd_pr__pfet_01v8_lvt w=13.5 l=1 ad=3.92 as=3.92 pd=27.58 ps=27.58
 Xk7 d7 vbnc n7 vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ tt_27 L=0.5 gm/ID 18: 0.93 uA/um, low VGS so that vbnc leaves Xbn room
 Xd7 n7 d7 sd7 vss sky130_fd_pr__nfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58          $ tt_27 L=4 gm/ID 12.8: 0.62 uA/um at 5.6 uA
@@ -62,7 +86,7 @@ Xcn xn cmc scn vss sky130_fd_pr__nfet_01v8 w=1.125 l=4 ad=0.33 as=0.33 pd=2.83 p
 
 * NMOS OUTPUTS, FROM B INTO OUTP
 Xr9 vdd e9 vss sky130_fd_pr__res_high_po_1p41 l=88.7
-Xm9 p9 b e9 vdd sky130_fd_pr__pfet_01v8_lvt w=20.25 l=1 ad=5.87 as=5.87 pd=41.08 ps=41.08
+Xm9 p9 gb e9 vdd sky130_fd_pr__pfet_01v8_lvt w=20.25 l=1 ad=5.87 as=5.87 pd=41.08 ps=41.08
 Xc9 d9 vbpc p9 vdd sky130_fd_pr__pfet_01v8_lvt w=13.5 l=1 ad=3.92 as=3.92 pd=27.58 ps=27.58
 Xk9 d9 vbnc n9 vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xd9 n9 d9 sd9 vss sky130_fd_pr__nfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
@@ -89,14 +113,5 @@ Xbp vbpc ibias sbp vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 p
 Xrsbp sbp vss vss sky130_fd_pr__res_high_po_1p41 l=34.4                                      $ as Xrnb
 Xrbp vdd ebp vss sky130_fd_pr__res_high_po_1p41 l=100
 Xbpd vbpc vbpc ebp vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 0.25 V across M4 to M9 at tt
-
-* WIRE LOADS
-Cw_a a vss 4f          $ 40 um of met1
-Cw_b b vss 4f
-Cw_s1 s1 vss 2f        $ 20 um of met1
-Cw_s2 s2 vss 2f
-Cw_outp outp vss 5f    $ 50 um of met2 to the pin
-Cw_outn outn vss 5f
-Cw_cmc cmc vss 3f      $ 30 um of met1 to both CM devices
 
 .ends transconductor
