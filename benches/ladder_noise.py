@@ -4,7 +4,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from benches.ladder_trim import at_trimmed_code  # noqa: E402
+from benches.ladder_trim import at_trimmed_code, range_argument  # noqa: E402
 from model import measure  # noqa: E402
 
 NOISE = """Vdd vdd 0 {vdd}
@@ -19,7 +19,7 @@ wrdata noise.txt onoise_spectrum
 
 
 def main():
-    freq, density = at_trimmed_code("noise", NOISE, 1)
+    freq, density = at_trimmed_code("noise", NOISE, 1, range_argument(__doc__))
     print(f"noise_uv = {measure.integrated_noise(freq, density) * 1e6:.2f}")
 
 

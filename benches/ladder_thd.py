@@ -4,7 +4,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from benches.ladder_trim import at_trimmed_code  # noqa: E402
+from benches.ladder_trim import at_trimmed_code, range_argument  # noqa: E402
 from model import measure  # noqa: E402
 
 FREQUENCY = 200e3
@@ -23,7 +23,7 @@ wrdata thd.txt v(out)
 
 
 def main():
-    time, out = at_trimmed_code("thd", TRANSIENT, 1)
+    time, out = at_trimmed_code("thd", TRANSIENT, 1, range_argument(__doc__))
     print(f"thd_db = {measure.thd_db(time, out, FREQUENCY, PERIODS):.2f}")
 
 

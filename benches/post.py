@@ -14,12 +14,18 @@ def ladder_ac():
     print(f"shape_error_db = {measure.shape_error(freq, gain):.4f}")
 
 
+def ladder_ac_250k():
+    freq, gain = runner.table("ladder_ac_250k.txt", 1)
+    print(f"fc_khz = {measure.cutoff(freq, gain) / 1e3:.2f}")
+    print(f"shape_error_db = {measure.shape_error(freq, gain, low=2.5e3, high=500e3):.4f}")
+
+
 def ladder_tran():
     time, out = runner.table("ladder_tran.txt", 1)
     print(f"reject_db = {measure.tone_ratio_db(time, out, 200e3, 6e6, periods=3):.2f}")
 
 
-FIGURES = {"ladder_ac": ladder_ac, "ladder_tran": ladder_tran}
+FIGURES = {"ladder_ac": ladder_ac, "ladder_ac_250k": ladder_ac_250k, "ladder_tran": ladder_tran}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in FIGURES:

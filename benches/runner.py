@@ -46,18 +46,20 @@ def cells():
     return text
 
 
-def stimulus(code):
-    text, count = re.subn(r"^\.param code=\d+", f".param code={int(code)}", STIMULUS.read_text(), flags=re.M)
-    if count != 1:
-        raise SimulationError("the stimulus has no .param code line")
+def stimulus(code, range_pin=0):
+    text = STIMULUS.read_text()
+    for name, value in (("code", int(code)), ("range_pin", int(range_pin))):
+        text, count = re.subn(rf"^\.param {name}=\d+", f".param {name}={value}", text, flags=re.M)
+        if count != 1:
+            raise SimulationError(f"the stimulus has no .param {name} line")
     return text
 
 
-def run(name, body, code, temp=None, vdd=None):
+def run(name, body, code, temp=None, vdd=None, range_pin=0):
     """Writes and runs one deck in the run folder and returns its log."""
     deck = folder() / f"{name}.sp"
     deck.write_text("\n".join([
-        f"* {name}", header(temp, vdd), cells(), stimulus(code), body, ".end", "",
+        f"* {name}", header(temp, vdd), cells(), stimulus(code, range_pin), body, ".end", "",
     ]))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder(), capture_output=True, text=True,
                             timeout=1200)

@@ -3,8 +3,8 @@
 * RS AND RL
 * Sixteen 10.0 kohm segments each (160 kohm at tt), placed ABBA in one row so that Rs and
 * RL share one centroid. The 1.41 um width holds the Rs to RL mismatch near 0.2% (one sigma).
-* The first four segments from in (Rs) and from n2 (RL) make the 40 kohm of the 1 MHz range.
-XRs1 in rs_1 vss sky130_fd_pr__res_high_po_1p41 l=42.215
+* The four segments next to n1 (Rs) and next to n2 (RL) make the 40 kohm of the 1 MHz range.
+XRs1 n1 rs_1 vss sky130_fd_pr__res_high_po_1p41 l=42.215
 XRL1 n2 rl_1 vss sky130_fd_pr__res_high_po_1p41 l=42.215
 XRL2 rl_1 rl_2 vss sky130_fd_pr__res_high_po_1p41 l=42.215
 XRs2 rs_1 rs_2 vss sky130_fd_pr__res_high_po_1p41 l=42.215
@@ -35,17 +35,18 @@ XRs14 rs_13 rs_14 vss sky130_fd_pr__res_high_po_1p41 l=42.215
 XRs15 rs_14 rs_15 vss sky130_fd_pr__res_high_po_1p41 l=42.215
 XRL15 rl_14 rl_15 vss sky130_fd_pr__res_high_po_1p41 l=42.215
 XRL16 rl_15 vcm vss sky130_fd_pr__res_high_po_1p41 l=42.215
-XRs16 rs_15 n1 vss sky130_fd_pr__res_high_po_1p41 l=42.215
+XRs16 rs_15 in vss sky130_fd_pr__res_high_po_1p41 l=42.215
 
 * RANGE SWITCHES
-* Each gate shorts the 120 kohm section at the quiet end of its resistor while range is 0,
-* so it carries the signal current. Ron is under 0.5% of 40 kohm at ss_cold.
+* Each gate shorts the 120 kohm section at the driven end of its resistor (in, vcm) while range
+* is 0. The source and the reference then swallow the gate's capacitance and that of the shorted
+* section, which at n1 alone had made C1 larger than C2 and cost 0.5 dB of shape at 2 MHz.
 Xinv1p rb range vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ NOT range
 Xinv1n rb range vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xinv2p rr rb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26       $ range, buffered
 Xinv2n rr rb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xsrn rs_4 rb n1 vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
-Xsrp rs_4 rr n1 vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=29 as=29 pd=200.58 ps=200.58
+Xsrn rs_4 rb in vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58    $ Ron under 0.5% of 40 kohm at ss_cold
+Xsrp rs_4 rr in vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=29 as=29 pd=200.58 ps=200.58
 Xsln rl_4 rb vcm vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
 Xslp rl_4 rr vcm vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=29 as=29 pd=200.58 ps=200.58
 

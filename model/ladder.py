@@ -84,3 +84,8 @@ def trim_threshold_db(ladder, tone=FC_TARGET):
 
 # Floors of the loss budget: each Gm output 20 MOhm, each CM sense resistor 5 MOhm.
 PRODUCTION = Ladder(ro1=20e6, ro2=20e6, rcm=5e6)
+
+# The 250 kHz range: four times the terminations and a quarter of each Gm on the same banks,
+# so the same losses cost four times as much of R.
+PRODUCTION_250K = replace(PRODUCTION, rs=4 * R_NOMINAL, rl=4 * R_NOMINAL,
+                          gm1=1 / (4 * R_NOMINAL), gm2=1 / (4 * R_NOMINAL))

@@ -38,6 +38,21 @@ def test_header_without_temperature_fails(run_folder):
 def test_stimulus_takes_the_code():
     text = runner.stimulus(19)
     assert ".param code=19\n" in text and ".param code=11" not in text
+    assert ".param range_pin=0\n" in text
+
+
+def test_stimulus_takes_the_range():
+    text = runner.stimulus(11, 1)
+    assert ".param range_pin=1\n" in text and ".param range_pin=0" not in text
+    assert ".param code=11\n" in text
+
+
+def test_stimulus_without_range_line_fails(monkeypatch, tmp_path):
+    stripped = tmp_path / "ladder.inc"
+    stripped.write_text(runner.STIMULUS.read_text().replace(".param range_pin=0\n", ""))
+    monkeypatch.setattr(runner, "STIMULUS", stripped)
+    with pytest.raises(runner.SimulationError):
+        runner.stimulus(11, 1)
 
 
 def test_table_drops_repeated_scale(run_folder):

@@ -8,13 +8,13 @@ from model import trim
 REFERENCE = ladder_model.PRODUCTION
 
 
-def part(fc_code0, ladder=REFERENCE):
+def part(fc_code0, ladder=REFERENCE, tone=trim.TONE):
     """Gain at the tone of a ladder whose code-0 cutoff is fc_code0, as the bench would read it."""
-    base = ladder_model.tuned(ladder, trim.TONE)
+    base = ladder_model.tuned(ladder, tone)
 
     def read(code):
         fc = fc_code0 / trim.bank_units(code)
-        return float(ladder_model.gain_db(base, [trim.TONE * trim.TONE / fc])[0])
+        return float(ladder_model.gain_db(base, [tone * tone / fc])[0])
     return read
 
 
@@ -95,6 +95,28 @@ def test_lossless_threshold_trims_a_lossy_ladder_high():
         code, _ = trim.trim(part(fc_code0, LOSSY), reference=ladder_model.Ladder(r_source=0.0, r_vcm=0.0))
         errors.append(landed(fc_code0, code) / 1e6 - 1)
     assert sum(errors) / len(errors) > 0.015
+
+
+# 250 KHZ RANGE
+
+def test_low_range_reference_cuts_off_at_its_tone():
+    tone, reference = trim.RANGES[1]
+    assert tone == 250e3
+    assert ladder_model.cutoff(reference) == pytest.approx(tone, rel=0.01)
+    assert ladder_model.cutoff(trim.RANGES[0][1]) == pytest.approx(4 * tone, rel=0.01)
+
+
+def test_low_range_loses_more_at_dc():
+    main = ladder_model.gain_db(trim.RANGES[0][1], [100.0])[0]
+    low = ladder_model.gain_db(trim.RANGES[1][1], [100.0])[0]
+    assert -6.1 < main < -6.02 and low < main - 0.03
+
+
+@pytest.mark.parametrize("fc_code0", [0.26e6, 0.3e6, 0.33e6, 0.4e6])
+def test_low_range_trims_at_its_own_tone(fc_code0):
+    tone, reference = trim.RANGES[1]
+    code, _ = trim.trim(part(fc_code0, reference, tone), reference, tone=tone)
+    assert abs(landed(fc_code0, code) / tone - 1) <= 0.0145
 
 
 # BAD READINGS
