@@ -3,6 +3,8 @@ Design review
 
 The plan was reviewed twice before the circuits were drawn up, by reading the specification and the plan and working
 cases through them by hand. The first review gave the twelve findings below, the second added three more (13 to 15).
+A third review, of the 250 kHz range and the drawn core, gave findings 16 to 19, and the first run of the range gave
+finding 20.
 Every fix is in the cells and benches of this repository. The last column names the test or run that covers the
 case, and what it showed on the schematic is in ``doc/failures.rst`` and in the results table of the README.
 
@@ -100,3 +102,41 @@ case, and what it showed on the schematic is in ``doc/failures.rst`` and in the 
      - medium
      - Both benches first call the trim procedure at 27 C and 1.80 V for the same process and mismatch sample.
      - ``ladder_thd`` and ``ladder_noise`` (each prints the code it used, 1 at ss_cold and ss_hot and 28 at ff_cold)
+   * - 16
+     - With every switch gate driven through two inverters, a PMOS Rf switch conducts at range = 0 (Gm near
+       6.3 uS, cutoff near 66 kHz) and the termination gates still short their sections at range = 1.
+     - high
+     - Each switch has its own polarity. Every cell that holds switches makes NOT range with one local inverter
+       and a buffered range with a second one, and a gate that conducts at range = 0 has its NMOS on NOT range.
+     - ``gm_char`` prints Gm in both states (25.2 and 6.30 uS at tt, a ratio of 4.00 at every corner);
+       ``termination_dc`` prints Rs and RL in both states (40.0 and 160 kOhm at tt); ``ladder_ac`` and
+       ``ladder_ac_250k`` at tt
+   * - 17
+     - A PMOS switch across Rf sections sits below threshold at ss_cold, where node A is near 0.77 V, so the range's
+       cutoff moves with the corner, or a switch wide enough for ss_cold loads node A with 0.4 pF.
+     - high
+     - Gm falls by four by moving the gates of the class AB output devices from node A (B) to the quarter tap of
+       Rf through lvt transmission gates, which carry no current. Rf is four sections of 14.95 um a side.
+     - ``gm_char`` in both ranges at every corner and at the crossings; ``gyrator_z`` at every corner;
+       ``ladder_trim_250k`` (range_fc_trimmed) at every corner
+   * - 18
+     - M1 and M2, the split tails and the mirror groups share no source or drain net, so a shared-diffusion ABAB
+       row needs isolation gates that LVS counts, and a swap of finger positions that keeps the wiring is
+       invisible to LVS.
+     - low
+     - Each finger or stack is its own diffusion island with shorted dummies at group ends; the planted layout
+       fault is a wiring slip (a gate strap on the other input).
+     - ``signoff run signoff/gyrator_core.toml`` (lvs) and the layout fault
+   * - 19
+     - The CI estimate counted none of the runs of the range and of the core's configuration.
+     - low
+     - About 60 bench runs, with the trim searches on single-frequency AC points.
+     - the time of ``.ci/run`` on a clean clone
+   * - 20
+     - With Rs's range switch at n1, as first planned, the switch and the shorted 120 kOhm section added their
+       capacitance to n1 alone, so C1 exceeded C2 and the shape error at tt rose from 0.23 to 0.81 dB
+       (``ladder_ac``, schematic).
+     - medium
+     - Each switch shorts the section at the driven end of its resistor (in for Rs, vcm for RL), so the source and
+       the reference take that capacitance and n1 and n2 stay alike.
+     - ``ladder_ac`` at tt (0.33 dB); ``ladder_thd`` at every corner with the switches in the signal path

@@ -9,19 +9,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model.trim import BITS, DEFAULT_CODE, STEP_RISE  # noqa: E402
 
 # FIXED LOAD FROM THE OTHER BLOCKS, fF
-# Transconductor gates and drains, buffer input, cmfb sense resistors and
-# top-level wiring. The base of each bank is reduced by this amount. Retune it
-# here once the other blocks are extracted.
-FIXED_FF = {"n1": 150.0, "n2": 150.0, "cp": 100.0, "cn": 100.0}
+# Whole-node capacitance of everything on each ladder node but its bank: core, terminations,
+# cmfb, buffer input and top-level wiring, from node_cap at tt (benches/offline.toml).
+FIXED_FF = {"n1": 123.4, "n2": 155.6, "cp": 150.0, "cn": 150.0}
 
 # BANK TARGETS
-# The default code is placed at 1.02 MHz at tt, the centre of the process
-# window. Banks sized for it gave 1012.3 kHz in ladder_ac at tt, from the
-# fixed loads and Gm, so the targets carry that ratio too.
+# The default code is placed at 1.02 MHz at tt, the centre of the process window.
 FC = 1.02e6
-FC_SEEN_RATIO = 0.9831
 R = 40e3
-C_LADDER_FF = FC_SEEN_RATIO * 1e15 / (2 * math.pi * FC * R)  # C1 = C2
+C_LADDER_FF = 1e15 / (2 * math.pi * FC * R)  # C1 = C2
 C_GYRATOR_FF = 4 * C_LADDER_FF  # 2 L Gm^2 per grounded bank, with Gm = 1/R
 BANKS = [  # node, capacitance at the default code (fF), unit scale
     ("n1", C_LADDER_FF, 1),

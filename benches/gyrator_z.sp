@@ -1,0 +1,43 @@
+Floating inductor of the gyrator core between n1 and n2, default code
+.include cells/cmfb.spice
+.include cells/bias.spice
+.include cells/cap_trim.spice
+
+Vdd vdd 0 {vdd}
+Vcm vcm 0 {vcm}
+
+* BIAS
+Xbias vdd 0 ib_gm1 ib_gm2 ib_cmfb ib_buf bias
+Xdbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* PORTS
+* n1 is driven from vcm and n2 held at vcm, so the current into the n2 port is the inductor's.
+Vn1 n1 vcm dc 0 ac 1
+Vn2 n2 vcm dc 0
+
+* CORE, LOOP AND BANKS AT CODE 11
+Xcore n1 n2 cp cn cmc cmr ib_gm1 ib_gm2 range vdd 0 gyrator_core
+Xcmfb cp cn vcm cmc cmr ib_cmfb vdd 0 cmfb
+Xbank n1 n2 cp cn trim4 trim3 trim2 trim1 trim0 vdd 0 cap_trim
+Vhigh high 0 {vdd}
+Rtrim4 0 trim4 1k
+Rtrim3 high trim3 1k
+Rtrim2 0 trim2 1k
+Rtrim1 high trim1 1k
+Rtrim0 high trim0 1k
+Rrange 0 range 1k
+
+.control
+set num_threads=1
+ac lin 1 1Meg 1Meg
+let z = v(n1)/i(vn2)
+let loss_pct = 100*real(z)/imag(z)
+let leq_mh = 1e3*imag(z)/(2*pi*1e6)
+echo "loss_pct = $&loss_pct"
+echo "leq_mh = $&leq_mh"
+ac lin 1 100k 100k
+let z = v(n1)/i(vn2)
+let leq_100k_mh = 1e3*imag(z)/(2*pi*1e5)
+echo "leq_100k_mh = $&leq_100k_mh"
+.endc
+.end
