@@ -20,6 +20,13 @@ tables: $(VENV)/done
 cells: $(VENV)/done
 	$(PYTHON) tools/cap_trim.py
 
+# LAYOUT
+.PHONY: gds
+gds: build/gds/gyrator_core.gds
+
+build/gds/gyrator_core.gds: layout/gyrator_core.py $(VENV)/done
+	$(PYTHON) layout/gyrator_core.py $@
+
 # MAIN JOB
 ac: $(VENV)/done cells
 	signoff sim signoff/filter.toml ladder_ac --corner $(CORNER)

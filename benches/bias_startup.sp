@@ -5,16 +5,59 @@ Vramp ramp 0 pwl(0 0 1u {vdd})
 Rsupply ramp vdd 10
 Vss vss 0 0
 
-* BIAS AND CONSUMER DIODES
+* BIAS
 Xbias vdd vss gm1 gm2 cmfb buf bias
 Vgm1 gm1 load_gm1 0
 Vgm2 gm2 load_gm2 0
 Vcmfb cmfb load_cmfb 0
 Vbuf buf load_buf 0
-Xload_gm1 load_gm1 load_gm1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xload_gm2 load_gm2 load_gm2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xload_cmfb load_cmfb load_cmfb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xload_buf load_buf load_buf vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* TRANSCONDUCTOR INPUT BRANCHES
+* Each ibias node carries the degenerated diode, the gates of both tails and the cascode
+* bias device with its PMOS diode, as in cells/transconductor.spice. The tail drains go to
+* the supply, so the tails sit in saturation as they do under the pair.
+Xgm1_diode load_gm1 load_gm1 gm1_diode_source vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xgm1_diode_resistor gm1_diode_source vss vss sky130_fd_pr__res_high_po_1p41 l=34.4
+Xgm1_tail1 vdd load_gm1 gm1_tail1_source vss sky130_fd_pr__nfet_01v8 w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58
+Xgm1_tail1_resistor gm1_tail1_source vss vss sky130_fd_pr__res_high_po_1p41 l=11.5
+Xgm1_tail2 vdd load_gm1 gm1_tail2_source vss sky130_fd_pr__nfet_01v8 w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58
+Xgm1_tail2_resistor gm1_tail2_source vss vss sky130_fd_pr__res_high_po_1p41 l=11.5
+Xgm1_cascode_bias gm1_vbpc load_gm1 gm1_cascode_source vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xgm1_cascode_resistor gm1_cascode_source vss vss sky130_fd_pr__res_high_po_1p41 l=34.4
+Xgm1_cascode_diode gm1_vbpc gm1_vbpc gm1_cascode_top vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xgm1_cascode_top gm1_cascode_top vdd vss sky130_fd_pr__res_high_po_1p41 l=100
+
+Xgm2_diode load_gm2 load_gm2 gm2_diode_source vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xgm2_diode_resistor gm2_diode_source vss vss sky130_fd_pr__res_high_po_1p41 l=34.4
+Xgm2_tail1 vdd load_gm2 gm2_tail1_source vss sky130_fd_pr__nfet_01v8 w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58
+Xgm2_tail1_resistor gm2_tail1_source vss vss sky130_fd_pr__res_high_po_1p41 l=11.5
+Xgm2_tail2 vdd load_gm2 gm2_tail2_source vss sky130_fd_pr__nfet_01v8 w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58
+Xgm2_tail2_resistor gm2_tail2_source vss vss sky130_fd_pr__res_high_po_1p41 l=11.5
+Xgm2_cascode_bias gm2_vbpc load_gm2 gm2_cascode_source vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xgm2_cascode_resistor gm2_cascode_source vss vss sky130_fd_pr__res_high_po_1p41 l=34.4
+Xgm2_cascode_diode gm2_vbpc gm2_vbpc gm2_cascode_top vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xgm2_cascode_top gm2_cascode_top vdd vss sky130_fd_pr__res_high_po_1p41 l=100
+
+* CMFB INPUT BRANCH
+* Diode, tail and fixed sink, as in cells/cmfb.spice
+Xcmfb_diode load_cmfb load_cmfb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xcmfb_tail vdd load_cmfb vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xcmfb_sink vdd load_cmfb vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=4 ad=2.78 as=2.78 pd=19.78 ps=19.78
+
+* BUFFER INPUT BRANCH
+* Diode, four tail units and seven sink units, as in cells/buffer_core.spice
+Xbuf_diode load_buf load_buf vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbuf_tail1 vdd load_buf vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbuf_tail2 vdd load_buf vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbuf_tail3 vdd load_buf vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbuf_tail4 vdd load_buf vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbuf_sink1 vdd load_buf vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbuf_sink2 vdd load_buf vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbuf_sink3 vdd load_buf vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbuf_sink4 vdd load_buf vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbuf_sink5 vdd load_buf vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbuf_sink6 vdd load_buf vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbuf_sink7 vdd load_buf vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .control
 tran 5n 50u

@@ -1,12 +1,12 @@
 .subckt bias vdd vss ib_gm1 ib_gm2 ib_cmfb ib_buf
 
 * BETA MULTIPLIER
-Xn1 nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5 uA, tt_27 L=4 gm/ID 10: 1.07 uA/um
-Xn2a pc nb nr vss sky130_fd_pr__nfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ K = 4, tt_27 L=4 gm/ID 17: 0.24 uA/um
-Xn2b pc nb nr vss sky130_fd_pr__nfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xn2c pc nb nr vss sky130_fd_pr__nfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xn2d pc nb nr vss sky130_fd_pr__nfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xrb nr vss vss sky130_fd_pr__res_high_po_0p35 l=16.6 $ 17.5 kOhm, 5.0 uA at tt
+Xn1 nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=4 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ 5 uA, tt_27 L=4 gm/ID 12: 0.67 uA/um, wide enough to flatten Gm R over temperature (gm_temp)
+Xn2a pc nb nr vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=4 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ K = 4, tt_27 L=4 gm/ID 19: 0.17 uA/um
+Xn2b pc nb nr vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=4 ad=2.18 as=2.18 pd=15.58 ps=15.58
+Xn2c pc nb nr vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=4 ad=2.18 as=2.18 pd=15.58 ps=15.58
+Xn2d pc nb nr vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=4 ad=2.18 as=2.18 pd=15.58 ps=15.58
+Xrb nr vss vss sky130_fd_pr__res_high_po_0p35 l=14.2 $ 15.0 kOhm, 5.0 uA at tt
 
 Xp1 sa pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ tt_27 L=2 gm/ID 10: 0.39 uA/um
 Xc1 nb casc sa vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ tt_27 L=1 gm/ID 12: 0.45 uA/um
@@ -17,7 +17,7 @@ Xp2 pc pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 
 * every mirror device and rises with their VDSAT at high temperature. A mirror
 * diode taken from the cascode drain leaves no room for both devices at ff,
 * 1.62 V and 125 C.
-Xn3 casc nb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=4 ad=0.36 as=0.36 pd=3.08 ps=3.08 $ 1.1 uA, a quarter of Xn1
+Xn3 casc nb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.875 l=4 ad=0.54 as=0.54 pd=4.33 ps=4.33 $ 1.1 uA, a quarter of Xn1
 Xp3 casc casc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 2.5 uA/um, gm/ID 3.6 at tt
 
 * START-UP

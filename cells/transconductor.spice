@@ -21,10 +21,13 @@ Xm1 a inp s1 vss sky130_fd_pr__nfet_01v8_lvt w=14.1 l=2.5 ad=4.09 as=4.09 pd=28.
 Xm2 b inn s2 vss sky130_fd_pr__nfet_01v8_lvt w=14.1 l=2.5 ad=4.09 as=4.09 pd=28.78 ps=28.78
 
 * DEGENERATION
+* Long resistors are written as the straight bars that are drawn, each with its own contact
+* head, and the bars are shortened to hold the value.
 * The MIM capacitor across Rdeg adds phase lead that cancels the lag of node A, the
 * PMOS cascodes and the NMOS mirrors at 1 MHz.
-Xrdeg s1 s2 vss sky130_fd_pr__res_high_po_1p41 l=64   $ 15 kOhm, gm1*Rdeg/2 near 1
-Xcdeg s1 s2 sky130_fd_pr__cap_mim_m3_1 w=19 l=19   $ 0.73 pF, set on the gm_char phase
+Xrdega s1 rdeg_1 vss sky130_fd_pr__res_high_po_1p41 l=31.4   $ 15 kOhm, gm1*Rdeg/2 near 1
+Xrdegb rdeg_1 s2 vss sky130_fd_pr__res_high_po_1p41 l=31.4
+Xcdeg s1 s2 sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ 0.98 pF, set on the lag of the extracted core (gm_phase)
 
 * LOADS WITH LOCAL COMMON-MODE FEEDBACK
 * Every PMOS driven from m, A or B has a source resistor that drops the same voltage, so
@@ -67,15 +70,21 @@ Xstbp tb rb gb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.5
 * The output branches run at 5.6 uA, since their noise current lands on n1 and n2 through
 * Gm2; HD3 at ss_cold sets the floor. M4 to M9 run at gm/ID 13.5 for a low VSDAT, which
 * M6 needs at the signal peak at ss_cold.
-Xr6 vdd e6 vss sky130_fd_pr__res_high_po_1p41 l=88.7                                         $ 20 kOhm, 0.115 V at 5.6 uA
+Xr6a vdd r6_1 vss sky130_fd_pr__res_high_po_1p41 l=28.76                                         $ 20 kOhm, 0.115 V at 5.6 uA
+Xr6b r6_1 r6_2 vss sky130_fd_pr__res_high_po_1p41 l=28.76
+Xr6c r6_2 e6 vss sky130_fd_pr__res_high_po_1p41 l=28.76
 Xm6 p6 ga e6 vdd sky130_fd_pr__pfet_01v8_lvt w=20.25 l=1 ad=5.87 as=5.87 pd=41.08 ps=41.08    $ tt_27 L=1 gm/ID 13.5: 0.28 uA/um at 5.6 uA
 Xc6 outp vbpc p6 vdd sky130_fd_pr__pfet_01v8_lvt w=13.5 l=1 ad=3.92 as=3.92 pd=27.58 ps=27.58
-Xr8 vdd e8 vss sky130_fd_pr__res_high_po_1p41 l=88.7
+Xr8a vdd r8_1 vss sky130_fd_pr__res_high_po_1p41 l=28.76
+Xr8b r8_1 r8_2 vss sky130_fd_pr__res_high_po_1p41 l=28.76
+Xr8c r8_2 e8 vss sky130_fd_pr__res_high_po_1p41 l=28.76
 Xm8 p8 gb e8 vdd sky130_fd_pr__pfet_01v8_lvt w=20.25 l=1 ad=5.87 as=5.87 pd=41.08 ps=41.08
 Xc8 outn vbpc p8 vdd sky130_fd_pr__pfet_01v8_lvt w=13.5 l=1 ad=3.92 as=3.92 pd=27.58 ps=27.58
 
 * NMOS OUTPUTS, FROM A INTO OUTN
-Xr7 vdd e7 vss sky130_fd_pr__res_high_po_1p41 l=88.7
+Xr7a vdd r7_1 vss sky130_fd_pr__res_high_po_1p41 l=28.76
+Xr7b r7_1 r7_2 vss sky130_fd_pr__res_high_po_1p41 l=28.76
+Xr7c r7_2 e7 vss sky130_fd_pr__res_high_po_1p41 l=28.76
 Xm7 p7 ga e7 vdd sky130_fd_pr__pfet_01v8_lvt w=20.25 l=1 ad=5.87 as=5.87 pd=41.08 ps=41.08
 Xc7 d7 vbpc p7 vdd sky130_fd_pr__pfet_01v8_lvt w=13.5 l=1 ad=3.92 as=3.92 pd=27.58 ps=27.58
 Xk7 d7 vbnc n7 vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ tt_27 L=0.5 gm/ID 18: 0.93 uA/um, low VGS so that vbnc leaves Xbn room
@@ -85,7 +94,9 @@ Xsn xn d7 ssn vss sky130_fd_pr__nfet_01v8 w=8.4 l=4 ad=2.44 as=2.44 pd=17.38 ps=
 Xcn xn cmc scn vss sky130_fd_pr__nfet_01v8 w=1.125 l=4 ad=0.33 as=0.33 pd=2.83 ps=2.83       $ tt_27 L=4 gm/ID 17: 0.29 uA/um, the remaining 0.375 uA
 
 * NMOS OUTPUTS, FROM B INTO OUTP
-Xr9 vdd e9 vss sky130_fd_pr__res_high_po_1p41 l=88.7
+Xr9a vdd r9_1 vss sky130_fd_pr__res_high_po_1p41 l=28.76
+Xr9b r9_1 r9_2 vss sky130_fd_pr__res_high_po_1p41 l=28.76
+Xr9c r9_2 e9 vss sky130_fd_pr__res_high_po_1p41 l=28.76
 Xm9 p9 gb e9 vdd sky130_fd_pr__pfet_01v8_lvt w=20.25 l=1 ad=5.87 as=5.87 pd=41.08 ps=41.08
 Xc9 d9 vbpc p9 vdd sky130_fd_pr__pfet_01v8_lvt w=13.5 l=1 ad=3.92 as=3.92 pd=27.58 ps=27.58
 Xk9 d9 vbnc n9 vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -97,21 +108,61 @@ Xcp xp cmc scp vss sky130_fd_pr__nfet_01v8 w=1.125 l=4 ad=0.33 as=0.33 pd=2.83 p
 * NMOS SOURCE DEGENERATION
 * Every NMOS mirror device drops 0.15 V in its source resistor, which cuts its thermal and
 * flicker noise current into the outputs, where Gm2 puts it straight onto n1 and n2.
-Xrd7 sd7 vss vss sky130_fd_pr__res_high_po_1p41 l=112.8   $ 27 kOhm at 5.6 uA, more leaves Xc9 and Xbn no room at ss_hot
-Xrd9 sd9 vss vss sky130_fd_pr__res_high_po_1p41 l=112.8
-Xrsn ssn vss vss sky130_fd_pr__res_high_po_1p41 l=120.8   $ 28 kOhm at 5.25 uA
-Xrsp ssp vss vss sky130_fd_pr__res_high_po_1p41 l=120.8
-Xrcn scn vss vss sky130_fd_pr__res_high_po_0p35 l=400   $ 0.4 MOhm at 0.375 uA
-Xrcp scp vss vss sky130_fd_pr__res_high_po_0p35 l=400
+Xrd7a sd7 rd7_1 vss sky130_fd_pr__res_high_po_1p41 l=27.3   $ 27 kOhm at 5.6 uA, more leaves Xc9 and Xbn no room at ss_hot
+Xrd7b rd7_1 rd7_2 vss sky130_fd_pr__res_high_po_1p41 l=27.3
+Xrd7c rd7_2 rd7_3 vss sky130_fd_pr__res_high_po_1p41 l=27.3
+Xrd7d rd7_3 vss vss sky130_fd_pr__res_high_po_1p41 l=27.3
+Xrd9a sd9 rd9_1 vss sky130_fd_pr__res_high_po_1p41 l=27.3
+Xrd9b rd9_1 rd9_2 vss sky130_fd_pr__res_high_po_1p41 l=27.3
+Xrd9c rd9_2 rd9_3 vss sky130_fd_pr__res_high_po_1p41 l=27.3
+Xrd9d rd9_3 vss vss sky130_fd_pr__res_high_po_1p41 l=27.3
+Xrsna ssn rsn_1 vss sky130_fd_pr__res_high_po_1p41 l=29.3   $ 28 kOhm at 5.25 uA
+Xrsnb rsn_1 rsn_2 vss sky130_fd_pr__res_high_po_1p41 l=29.3
+Xrsnc rsn_2 rsn_3 vss sky130_fd_pr__res_high_po_1p41 l=29.3
+Xrsnd rsn_3 vss vss sky130_fd_pr__res_high_po_1p41 l=29.3
+Xrspa ssp rsp_1 vss sky130_fd_pr__res_high_po_1p41 l=29.3
+Xrspb rsp_1 rsp_2 vss sky130_fd_pr__res_high_po_1p41 l=29.3
+Xrspc rsp_2 rsp_3 vss sky130_fd_pr__res_high_po_1p41 l=29.3
+Xrspd rsp_3 vss vss sky130_fd_pr__res_high_po_1p41 l=29.3
+Xrcna scn rcn_1 vss sky130_fd_pr__res_high_po_0p35 l=32.45   $ 0.4 MOhm at 0.375 uA
+Xrcnb rcn_1 rcn_2 vss sky130_fd_pr__res_high_po_0p35 l=32.45
+Xrcnc rcn_2 rcn_3 vss sky130_fd_pr__res_high_po_0p35 l=32.45
+Xrcnd rcn_3 rcn_4 vss sky130_fd_pr__res_high_po_0p35 l=32.45
+Xrcne rcn_4 rcn_5 vss sky130_fd_pr__res_high_po_0p35 l=32.45
+Xrcnf rcn_5 rcn_6 vss sky130_fd_pr__res_high_po_0p35 l=32.45
+Xrcng rcn_6 rcn_7 vss sky130_fd_pr__res_high_po_0p35 l=32.45
+Xrcnh rcn_7 rcn_8 vss sky130_fd_pr__res_high_po_0p35 l=32.45
+Xrcni rcn_8 rcn_9 vss sky130_fd_pr__res_high_po_0p35 l=32.45
+Xrcnj rcn_9 rcn_10 vss sky130_fd_pr__res_high_po_0p35 l=32.45
+Xrcnk rcn_10 rcn_11 vss sky130_fd_pr__res_high_po_0p35 l=32.45
+Xrcnl rcn_11 vss vss sky130_fd_pr__res_high_po_0p35 l=32.45
+Xrcpa scp rcp_1 vss sky130_fd_pr__res_high_po_0p35 l=32.45
+Xrcpb rcp_1 rcp_2 vss sky130_fd_pr__res_high_po_0p35 l=32.45
+Xrcpc rcp_2 rcp_3 vss sky130_fd_pr__res_high_po_0p35 l=32.45
+Xrcpd rcp_3 rcp_4 vss sky130_fd_pr__res_high_po_0p35 l=32.45
+Xrcpe rcp_4 rcp_5 vss sky130_fd_pr__res_high_po_0p35 l=32.45
+Xrcpf rcp_5 rcp_6 vss sky130_fd_pr__res_high_po_0p35 l=32.45
+Xrcpg rcp_6 rcp_7 vss sky130_fd_pr__res_high_po_0p35 l=32.45
+Xrcph rcp_7 rcp_8 vss sky130_fd_pr__res_high_po_0p35 l=32.45
+Xrcpi rcp_8 rcp_9 vss sky130_fd_pr__res_high_po_0p35 l=32.45
+Xrcpj rcp_9 rcp_10 vss sky130_fd_pr__res_high_po_0p35 l=32.45
+Xrcpk rcp_10 rcp_11 vss sky130_fd_pr__res_high_po_0p35 l=32.45
+Xrcpl rcp_11 vss vss sky130_fd_pr__res_high_po_0p35 l=32.45
 
 * CASCODE BIAS
-Xrbn vdd ebn vss sky130_fd_pr__res_high_po_1p41 l=100
+Xrbna vdd rbn_1 vss sky130_fd_pr__res_high_po_1p41 l=32.53
+Xrbnb rbn_1 rbn_2 vss sky130_fd_pr__res_high_po_1p41 l=32.53
+Xrbnc rbn_2 ebn vss sky130_fd_pr__res_high_po_1p41 l=32.53
 Xbn vbnc m ebn vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58      $ copy of M4, 5 uA
 Xbnt vbnc vbnc z vss sky130_fd_pr__nfet_01v8 w=5.4 l=0.5 ad=1.57 as=1.57 pd=11.38 ps=11.38        $ at the density of the NMOS cascodes
-Xbnb z vss vss sky130_fd_pr__res_high_po_0p35 l=87   $ 87 kOhm, I*R follows the NMOS overdrive plus the 0.15 V of degeneration
+Xbnba z bnb_1 vss sky130_fd_pr__res_high_po_0p35 l=28.36   $ 87 kOhm, I*R follows the NMOS overdrive plus the 0.15 V of degeneration
+Xbnbb bnb_1 bnb_2 vss sky130_fd_pr__res_high_po_0p35 l=28.36
+Xbnbc bnb_2 vss vss sky130_fd_pr__res_high_po_0p35 l=28.36
 Xbp vbpc ibias sbp vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xrsbp sbp vss vss sky130_fd_pr__res_high_po_1p41 l=34.4                                      $ as Xrnb
-Xrbp vdd ebp vss sky130_fd_pr__res_high_po_1p41 l=100
+Xrbpa vdd rbp_1 vss sky130_fd_pr__res_high_po_1p41 l=32.53
+Xrbpb rbp_1 rbp_2 vss sky130_fd_pr__res_high_po_1p41 l=32.53
+Xrbpc rbp_2 ebp vss sky130_fd_pr__res_high_po_1p41 l=32.53
 Xbpd vbpc vbpc ebp vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 0.25 V across M4 to M9 at tt
 
 .ends transconductor

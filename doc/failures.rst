@@ -126,3 +126,72 @@ Benches
 - ``$dev[vds]`` inside a ``foreach`` is read as an array index, so the device loop of ``gyrator_headroom`` is unrolled.
 - The tone-ratio window of ``ladder_tran`` first started exactly at the saved start time and came out one sample short.
   The saved waveform now starts 1 us earlier.
+
+Gm R over temperature
+---------------------
+
+The trimmed cutoff at ss_cold was -6.5% (``ladder_trim``, schematic, nominal sample), because Gm R fell by 6% from
+27 C to -40 C. ``gm_temp`` splits Gm into the pair current into node A per input volt, the current gain from A to
+the outputs, and the bias current, and gives Gm R against four 10 kOhm segments of the terminations. At the ss_cold
+corner's process and 1.62 V, on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - -40 C against 27 C (%)
+     - 125 C against 27 C (%)
+   * - Pair current per volt, times R
+     - -1.9
+     - +1.2
+   * - Current gain from A to the outputs
+     - -4.2
+     - +4.2
+   * - Bias current
+     - -25.3
+     - +29.8
+   * - Gm R
+     - -6.0
+     - +5.5
+
+The current gain carries most of the slope. Node A's resistance follows Rf exactly, but the output transconductance
+from A stays flat instead of following 1/R, since a third of 1/g6 is 1/gm6 and gm6 falls at -40 C with the output
+current, which follows the bias current down by 25%. Note that a flat Gm R is not the aim: the terminations' own drift
+moves the cutoff by -5.8% at 125 C, so Gm R has to rise with temperature at about three quarters of R's rate to hold
+the cutoff. Four changes were tried. The first two were scratch decks (``gm_temp`` with edited cells, not kept), the
+last two ``ladder_trim`` runs at the four corners:
+
+1. Every PMOS source resistor 1.3 and 1.6 times longer (0.15 and 0.18 V). Gm R at -40 C went from -6.0% to -5.9%
+   and -5.8%, while Gm fell to 18.2 and 15.1 uS. Not kept.
+2. M6 to M9 at 1.5 to 3 times the current density of M4 with shorter source resistors, or at half of it with longer
+   ones, and M4 to M9 together at 0.25 to 0.7 of their width. Gm R at -40 C stayed between -5.8% and -7.7%. Not kept.
+3. The bias core (Xn1, Xn2, Xn3) 1.25 times wider, with Rb at 16.0 kOhm for 5 uA at tt. The core runs closer to weak
+   inversion, so the bias current falls less at -40 C and rises less at 125 C, and every gm in the transconductor
+   with it. The trimmed cutoff became -4.36% at ss_cold, -2.20% at ss_hot, +0.14% at ff_cold and +0.67% at tt.
+4. The bias core 1.5 times wider, with Rb at 15.0 kOhm: -2.76% at ss_cold, -2.67% at ss_hot, +2.64% at ff_cold and
+   +0.72% at tt. Kept. Gm R now moves by -3.6% and +3.3% at the ss_cold corner's process (``gm_temp``, run after the long
+   resistors of the transconductor were split into drawn bars).
+
+The bias current now falls by 22% at -40 C and rises by 24% at 125 C. The stretch row of 6% holds at the four corners
+with more than 1.3 points to spare, and so does a 4% one. At ff, 1.62 V, 125 C, where Gm R already rose less, the
+cutoff after trim moved from -4.05% to -6.65%.
+
+Load cascode at ff, 1.62 V, 125 C
+---------------------------------
+
+Xc4 and Xc5 are still 163 mV short of the rule at ff_hot_vlow (``gyrator_headroom``, schematic). An operating point of
+that deck shows why sizes alone do not mend it. M5 and its cascode share VSG(M5), which is 0.344 V there, and the
+saturation voltage of each lvt device at 125 C stays near 0.15 V however wide it is drawn, so the two need about
+0.40 V with their margins. The split set by vbpc cannot help either, since M5 holds only 57 mV of margin itself. The
+ss_cold end is the opposite case, with 0.75 V of VSG(M5) and M5 at the limit. M4 and M5 at L = 2 um and twice the
+width were tried and raised VSG(M5) by only 7 mV. Not kept. A fix needs more room between the load gates and nodes A
+and B, such as a level shift of the gates of M4, M5 and the output devices alike, which changes the topology.
+
+Bias start-up with its real loads
+---------------------------------
+
+``bias_startup`` now loads each output with a copy of its consumer's input branch: the degenerated diode, both tails
+and the cascode bias branch of each transconductor, the diode, tail and fixed sink of the cmfb, and the diode with the
+eleven tail and sink units of the buffer. The tail and sink drains go to the supply. With the start-up branch open
+(``tests/faults/bias_no_startup.patch`` on a copy) no settling time is printed at tt, ss_cold and ff_cold, and
+leakage starts the loop at ss_hot after 15.6 us.

@@ -224,3 +224,84 @@ Ladder at the crossings
 At ss_cold_plow and ff_phigh the trim returns an end code, so the passive corners crossed with the opposite
 transistor corner use up the whole trim range at 27 C. The cutoff still lands inside the 12% row. At -40 C the cutoff
 falls by about 6% from its 27 C value at ss, because Gm R falls there (see the pending list).
+
+After the bias core change
+--------------------------
+
+These runs follow the wider bias core described in ``failures.rst`` (Gm R over temperature), on the schematic, with
+the nominal sample only (``--samples 0``). ``gm_temp`` prints each Gm term and Gm R at -40, 27 and 125 C at the
+corner's process and supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cutoff after trim, 1 MHz (%)
+     - Cutoff after trim, 250 kHz (%)
+     - Gm (uS)
+     - Gm, 250 kHz range (uS)
+     - Least margin (mV)
+     - Device
+     - Bias settling (us)
+   * - tt
+     - +0.72
+     - -1.03
+     - 25.14
+     - 6.29
+     - 83.3
+     - Gm1 M5
+     - 1.06
+   * - ss_cold
+     - -2.76
+     - -4.40
+     - 21.91
+     - 5.48
+     - 54.1
+     - Gm1 M5
+     - 1.20
+   * - ss_hot
+     - -2.67
+     - -3.92
+     - 21.49
+     - 5.37
+     - 52.6
+     - Gm2 Xc4
+     - 1.24
+   * - ff_cold
+     - +2.64
+     - +2.14
+     - 29.72
+     - 7.43
+     - 84.3
+     - Gm1 M5
+     - 0.92
+   * - ss_cold_plow
+     - -2.82
+     - -3.31
+     - 30.02
+     - 7.50
+     - 65.7
+     - Gm1 M5
+     - not run
+   * - ff_hot_vlow
+     - -6.65
+     - -8.74
+     - 22.88
+     - 5.72
+     - -163
+     - Gm2 Xc4
+     - not run
+   * - ff_phigh
+     - -1.05
+     - -2.52
+     - 21.49
+     - 5.37
+     - 81.2
+     - Gm2 M5
+     - not run
+
+The 250 kHz column is ``ladder_trim_250k``. Its runs at tt, ss_cold, ss_hot and ff_cold were made after the long
+resistors of the transconductor were split into drawn bars, all other runs before. ``gyrator_headroom`` ties the core's range port to 0, so the margins are
+those of the 1 MHz range. Before the change the same benches on the same revision gave -6.46% at ss_cold, -0.25% at
+ss_hot, -0.83% at ff_cold, -1.07% at tt and -4.05% at ff_hot_vlow in the 1 MHz range, and -8.18% at ss_cold in the
+250 kHz range.
