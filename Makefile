@@ -4,7 +4,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all ac test pytest signoff tables cells headroom linearity crossings clean
+.PHONY: all ac test pytest signoff tables cells gds layout_png headroom linearity crossings clean
 
 all: ac
 
@@ -21,14 +21,16 @@ cells: $(VENV)/done
 	$(PYTHON) tools/cap_trim.py
 
 # LAYOUT
-.PHONY: gds
 gds: build/gds/gyrator_core.gds
 
 build/gds/gyrator_core.gds: layout/gyrator_core.py $(VENV)/done
 	$(PYTHON) layout/gyrator_core.py $@
 
+layout_png: gds
+	$(PYTHON_EXE) tools/plot_layout.py build/gds/gyrator_core.gds doc/gyrator_core_layout.png
+
 # MAIN JOB
-ac: $(VENV)/done cells
+ac: $(VENV)/done cells gds
 	signoff sim signoff/filter.toml ladder_ac --corner $(CORNER)
 	$(PYTHON) tools/plot_ac.py build/signoff/filter.sim.ladder_ac/spec/ladder_ac/$(CORNER)/ladder_ac.txt doc/ladder_ac_$(CORNER).png
 
@@ -38,16 +40,24 @@ test: tables pytest signoff
 pytest: $(VENV)/done cells
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(VENV)/done cells
+signoff: $(VENV)/done cells gds
 	@echo "== signoff/pending"; cat signoff/pending
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 # OUTSIDE CI
-headroom: $(VENV)/done cells
-	for corner in ss_cold ss_cold_plow; do signoff sim benches/offline.toml gyrator_headroom --corner $$corner; done
+# gyrator_headroom probes devices by their schematic names, so it runs on the schematic.
+headroom: $(VENV)/done cells gds
+	for corner in ss_cold ss_cold_plow; do \
+	  signoff sim benches/offline.toml gyrator_headroom --corner $$corner --schematic --at range_pin=0,1 || exit 1; done
 
-linearity: $(VENV)/done cells
-	for corner in ss_cold ff_cold; do signoff sim benches/offline.toml gm_hd3 --corner $$corner; done
+linearity: $(VENV)/done cells gds
+	for corner in ss_cold ff_cold; do signoff sim benches/offline.toml gm_hd3 --corner $$corner || exit 1; done
+
+crossings: $(VENV)/done cells gds
+	for corner in ss_cold_plow ff_hot_vlow ff_phigh; do \
+	  signoff sim benches/offline.toml gyrator_headroom --corner $$corner --schematic --at range_pin=0,1 || exit 1; \
+	  for bench in gm_char ladder_trim ladder_trim_250k ladder_thd ladder_noise ladder_noise_250k; do \
+	    signoff sim benches/offline.toml $$bench --corner $$corner --samples 0 || exit 1; done; done
 
 clean:
 	rm -rf build

@@ -1,8 +1,10 @@
 Least drain headroom of the gyrator core and CM loop with a 100 mV, 200 kHz tone
 
 .param fin=200k
+.param range_pin=0
 
 Vdd vdd 0 {vdd}
+Vrange range 0 {vdd*range_pin}
 Vcm vcm_drive 0 {vcm}
 Rcm vcm_drive vcm 100
 
@@ -13,7 +15,7 @@ Xdbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 
 * LADDER AT THE DEFAULT CODE
 Vsrc src 0 dc {vcm} sin({vcm} 0.1 {fin})
 Rsrc src in 400
-Xterm in n1 n2 vcm 0 vdd 0 terminations
+Xterm in n1 n2 vcm range vdd 0 terminations
 Xbank n1 n2 cp cn b4 b3 b2 b1 b0 vdd 0 cap_trim
 Vb4 b4 0 0
 Vb3 b3 0 {vdd}
@@ -23,7 +25,7 @@ Vb0 b0 0 {vdd}
 Cload n2 0 0.5p
 
 .include cells/gyrator_core.spice
-Xcore n1 n2 cp cn cmc cmr ib_gm1 ib_gm2 0 vdd 0 gyrator_core
+Xcore n1 n2 cp cn cmc cmr ib_gm1 ib_gm2 range vdd 0 gyrator_core
 Xcmfb cp cn vcm cmc cmr ib_cmfb vdd 0 cmfb
 
 * DEVICE PROBES

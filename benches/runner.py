@@ -7,7 +7,7 @@ import subprocess
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-UPPER_CELLS = ["buffer", "gyrator_core", "ladder_filter"]
+UPPER_CELLS = ["buffer", "ladder_filter"]
 STIMULUS = ROOT / "benches" / "ladder.inc"
 
 TRIM_TEMP = 27

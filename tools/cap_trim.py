@@ -10,12 +10,16 @@ from model.trim import BITS, DEFAULT_CODE, STEP_RISE  # noqa: E402
 
 # FIXED LOAD FROM THE OTHER BLOCKS, fF
 # Whole-node capacitance of everything on each ladder node but its bank: core, terminations,
-# cmfb, buffer input and top-level wiring, from node_cap at tt (benches/offline.toml).
-FIXED_FF = {"n1": 123.4, "n2": 155.6, "cp": 150.0, "cn": 150.0}
+# cmfb, buffer input and top-level wiring, from node_cap at tt (benches/offline.toml) with the
+# extracted core.
+FIXED_FF = {"n1": 174.4, "n2": 217.5, "cp": 182.4, "cn": 177.6}
 
 # BANK TARGETS
-# The default code is placed at 1.02 MHz at tt, the centre of the process window.
-FC = 1.02e6
+# FC is the cutoff of the ideal ladder on these banks at the default code. The transistor ladder
+# reads about 1.5% lower at tt (ladder_ac), and before trim it moves from 0.75 of that at ss_cold
+# to 1.32 at ff_cold (ladder_trim), which is wider than the passive corners alone. Placing the
+# default code near 1.04 MHz at tt leaves about 3% of trim span beyond both ends.
+FC = 1.055e6
 R = 40e3
 C_LADDER_FF = 1e15 / (2 * math.pi * FC * R)  # C1 = C2
 C_GYRATOR_FF = 4 * C_LADDER_FF  # 2 L Gm^2 per grounded bank, with Gm = 1/R
