@@ -27,6 +27,7 @@ build/gds/gyrator_core.gds: layout/gyrator_core.py $(VENV)/done
 	$(PYTHON) layout/gyrator_core.py $@
 
 layout_png: gds
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
 	$(PYTHON_EXE) tools/plot_layout.py build/gds/gyrator_core.gds doc/gyrator_core_layout.png
 
 # MAIN JOB

@@ -1,7 +1,9 @@
 Least drain headroom of the gyrator core and CM loop with a 100 mV, 200 kHz tone
 
-.param fin=200k
 .param range_pin=0
+* The tone sits at a fifth of the cutoff in either range, as the THD row's 200 kHz does in the main one.
+.param fin={200k/(1 + 3*range_pin)}
+.csparam period={1/fin}
 
 Vdd vdd 0 {vdd}
 Vrange range 0 {vdd*range_pin}
@@ -103,7 +105,10 @@ Xcmfb cp cn vcm cmc cmr ib_cmfb vdd 0 cmfb
 
 .control
 set num_threads=1
-tran 20n 25u 20u 20n
+let step = period/250
+let start = 4*period
+let stop = 5*period
+tran $&step $&stop $&start $&step
 let margin = 10
 set worst = none
 let m = vecmin(abs(@m.xcore.xgm1.xnb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xgm1.xnb.msky130_fd_pr__nfet_01v8[vdsat]))

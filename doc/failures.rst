@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut of the ladder was brought up, with its cause and the fix. Figures are
-from ``signoff sim`` runs of the schematic (no layout exists yet), at the corner named.
+Each entry is a failure met while the ladder was brought up, with its cause and the fix. Figures are from
+``signoff sim`` runs at the corner named. Up to the section on the 250 kHz range they come from the schematic; the
+section on the drawn core says which figures come from the extracted core.
 
 Transconductor and gyrator core
 -------------------------------
@@ -12,11 +13,11 @@ Transconductor and gyrator core
 - Gm R drifted by 6 to 7% over temperature. M6 copied M4 at a different VSD, and the PMOS gm/ID tracks the NMOS bias
   core poorly. The loads are now cascoded and every PMOS driven from m, A or B has a source resistor, so the gain
   from A to the outputs is close to a resistor ratio. The drift was then +3.0% at ss_hot and -6.2% at ss_cold,
-  against a budget of 3%, and about 2 points of it follow the bias current's supply sensitivity. It is still open:
-  the trimmed cutoff at ss_cold is -6.0%.
-- At ff, 1.62 V, 125 C the load cascode Xc5 is 166 mV short of the headroom rule. M5 and Xc5 share VSG(M5), less a
+  against a budget of 3%, and about 2 points of it follow the bias current's supply sensitivity. The trimmed cutoff
+  at ss_cold was -6.0%. The section Gm R over temperature below has the fix.
+- At ff, 1.62 V, 125 C the load cascode Xc5 had a least VDS - VDSAT of -166 mV, against the 50 mV rule. M5 and Xc5 share VSG(M5), less a
   0.115 V source drop. A cascode bias diode at L = 1 um instead of 4 um tracked the cascodes better but left M5 26 mV
-  short at ss_cold, so it was not kept. Still open.
+  short at ss_cold, so it was not kept. The section Load cascode at ff, 1.62 V, 125 C below has two more attempts.
 - Ro was 10 MOhm at ss_hot, with the PMOS output cascode at the edge of saturation. vbpc was resized and the cascodes
   moved to L = 1 um. After the rebuild for noise below, Ro is 38.9 MOhm at ss_hot and 21.6 MOhm at ff, 1.62 V, 125 C.
 - Gm read 29 uS after the bias cell changed, because Rf had been tuned against an early bias at 3.97 uA. Rf was
@@ -179,13 +180,25 @@ cutoff after trim moved from -4.05% to -6.65%.
 Load cascode at ff, 1.62 V, 125 C
 ---------------------------------
 
-Xc4 and Xc5 are still 163 mV short of the rule at ff_hot_vlow (``gyrator_headroom``, schematic). An operating point of
+Xc4 and Xc5 still have a least VDS - VDSAT of -163 mV at ff_hot_vlow (``gyrator_headroom``, schematic), against the
+50 mV rule. An operating point of
 that deck shows why sizes alone do not mend it. M5 and its cascode share VSG(M5), which is 0.344 V there, and the
 saturation voltage of each lvt device at 125 C stays near 0.15 V however wide it is drawn, so the two need about
 0.40 V with their margins. The split set by vbpc cannot help either, since M5 holds only 57 mV of margin itself. The
 ss_cold end is the opposite case, with 0.75 V of VSG(M5) and M5 at the limit. M4 and M5 at L = 2 um and twice the
 width were tried and raised VSG(M5) by only 7 mV. Not kept. A fix needs more room between the load gates and nodes A
 and B, such as a level shift of the gates of M4, M5 and the output devices alike, which changes the topology.
+
+A third attempt tried to hold A and B below m by a DC current into m, so that Rf would carry a drop. An ideal source
+of 4, 8 and 12 uA into m of each transconductor (scratch copy, ``gyrator_headroom`` on the schematic) moved the
+least VDS - VDSAT of Xc4 at ff_hot_vlow from -163 mV to -166, -170 and -175 mV, because the extra current leaves the loads and
+lowers VSG(M4) with it, while the least margin at ss_cold fell from 54 mV to 19 mV and then below zero as the output
+branches, whose gates follow A, moved off their bias. Not kept.
+
+Three attempts and the operating point show that this crossing is out of reach for the present load topology: at
+ff, 1.62 V and 125 C the room for M5 and its cascode is VSG(M5) alone, 0.344 V, while the two need about 0.40 V. The
+ladder still filters there (``ladder_trim``, ``ladder_thd`` and ``ladder_noise`` in ``doc/offline_runs.rst``). The
+case stays on the pending list.
 
 Bias start-up with its real loads
 ---------------------------------
@@ -195,3 +208,32 @@ and the cascode bias branch of each transconductor, the diode, tail and fixed si
 eleven tail and sink units of the buffer. The tail and sink drains go to the supply. With the start-up branch open
 (``tests/faults/bias_no_startup.patch`` on a copy) no settling time is printed at tt, ss_cold and ff_cold, and
 leakage starts the loop at ss_hot after 15.6 us.
+
+250 kHz range
+-------------
+
+- With Rs's range switch at n1, as first planned, the 100 um transmission gate and the shorted 120 kOhm section put
+  their capacitance on n1 alone. C1 then exceeded C2, the default-code cutoff fell from 1026 to 995 kHz and the shape
+  error at tt rose to 0.81 dB (``ladder_ac``; a copy with the old terminations gave 0.32 dB). Both switches now short
+  the section at the driven end of their resistor (in for Rs, vcm for RL), and the shape error is back to 0.33 dB.
+- The output gate selects add Ron times the gate capacitance of M6 to M9 to the lag of each Gm, which rose from 0.12
+  to 0.33 degree at 1 MHz at tt (``gm_char``). The budget of 1 degree still holds.
+
+Drawn core
+----------
+
+- The long resistors are drawn as two to twelve straight bars joined in metal. LVS merges the bars, but the extracted
+  netlist carries the kit's contact head (221 Ohm on 1p41, 717 Ohm on 0p35 at tt) once per bar, so those resistors
+  read 1.2 to 2.9% high against a one-line schematic. Each such resistor is now written in the schematic as its bars,
+  each shortened by the length of one head (1.205 um on 1p41, 0.967 um on 0p35), so that schematic and extraction
+  agree and the values hold.
+- On the extracted core each Gm lagged 0.89 to 1.25 degrees at 1 MHz (``gm_phase``), from the wiring on nodes A, B and
+  the sources, against 0.34 degree on the schematic at tt. ``gyrator_z`` read a series loss of -3.7% at tt and -4.1%
+  at ff_cold, against the 5% row. The phase-lead capacitor across Rdeg went from 19 to 22 um square (0.73 to 0.98 pF),
+  which gives a lag of -0.22 to +0.63 degree on the extracted core at the four corners and a loss of -1.9 to +1.0%.
+- With the bank bases set from the measured node load and no empirical ratio, the default code sat at 1004 kHz at tt
+  (``ladder_ac``, extracted core), because Gm, the buffer and the losses move the transistor ladder about 1.5% below
+  the ideal one. Before trim the ladder then read -24.6% at ss_cold, and one of the five mismatch samples there needed
+  code 0 and landed at -5.8%. The spread before trim runs from 0.75 of the tt value at ss to 1.32 at ff_cold, which is
+  wider than the passive corners alone, so the ideal-ladder target of the banks moved from 1.02 to 1.055 MHz. The
+  default code now reads 1037 kHz at tt, and the trim returns codes 1 to 2 at ss_cold and 27 to 28 at ff_cold.

@@ -1,148 +1,271 @@
 Offline runs
 ============
 
-These runs are too long or too many for CI, or cover the crossings that CI does not run. They are made with
-``signoff sim benches/offline.toml BENCH --corner CORNER`` on the schematic (no layout exists yet); ``make headroom``
-and ``make linearity`` run the two that the design review asks for. The figures below come from one run of every
-bench at the seven corners. The common-mode loop was run again once its bench loaded the core with the trim
-banks. The crossings are
+These runs are too long or too many for CI, or cover corners that CI does not run. Every figure below comes from one
+run of the cells and layout of commit 906f684, with the nominal sample only (``--samples 0``) except for the output
+offset. The ladder benches simulate the gyrator core as extracted from ``build/gds/gyrator_core.gds`` and the other
+blocks from their schematics. ``gm_char`` and ``gm_hd3`` run one transconductor from its schematic, and
+``gyrator_headroom`` runs with ``--schematic`` because it probes devices by their schematic names. Each section names
+its bench, its corners and its netlist.
+
+The crossings are
 
 - ss_cold_plow: ss, 1.62 V, -40 C, resistors and capacitors low (the constant-gm bias then gives the highest
   overdrives),
 - ff_hot_vlow: ff, 1.62 V, 125 C,
 - ff_phigh: ff, 1.80 V, 27 C, resistors and capacitors high.
 
+``make crossings`` runs ``gyrator_headroom`` in both ranges, ``gm_char`` and the ladder benches at the three
+crossings, and ``make linearity`` runs ``gm_hd3`` at ss_cold and ff_cold. The other runs were made with
+``signoff sim`` at the corners named, each with its own ``--out`` folder, since every run empties its output folder
+first and two runs of one bench would otherwise clear each other's logs. No run failed. Each took under a minute, and
+the whole set took about ten minutes with three simulations at a time.
+
+The trimmed cutoff, peaking, THD and noise at the four CI corners are not repeated here. CI judges them on the
+extracted core in ``signoff run signoff/filter.toml``. The buffer, common-mode loop and bias benches
+(``buffer_loop``, ``buffer_noise``, ``cmfb_loop``, ``bias_startup``) were not run for this record.
+
 Headroom and linearity
 ----------------------
 
-``gyrator_headroom`` runs the gyrator core with cmfb, bias and the banks at code 11, with a 100 mV peak, 200 kHz tone
-through the terminations, and prints the least VDS - VDSAT of every device of both transconductors and the cmfb over
-one period. ``gm_hd3`` drives one transconductor with 51 mV peak differential at 200 kHz into vcm.
+``gyrator_headroom`` runs the gyrator core with cmfb, bias and the banks at code 11, with a 100 mV peak tone at a
+fifth of the cutoff (200 kHz in the 1 MHz range, 50 kHz in the 250 kHz range) through the terminations, and prints
+the least VDS - VDSAT of every device of both transconductors and the cmfb over one period, with the device that sets
+it (``worst device`` in its log). It runs on the schematic, once with the range pin at 0 and once at 1. ``gm_hd3``
+drives one transconductor (schematic) with 51 mV peak differential at 200 kHz into vcm.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Least margin (mV)
+     - Least margin, 1 MHz range (mV)
+     - Device
+     - Least margin, 250 kHz range (mV)
      - Device
      - Gm HD3 (dBc)
    * - tt
-     - 83.6
+     - 83.3
      - Gm1 M5
-     - -63.8
+     - 83.3
+     - Gm1 M5
+     - -63.7
    * - ss_cold
-     - 52.9
+     - 54.2
      - Gm1 M5
-     - -56.0
+     - 54.2
+     - Gm1 M5
+     - -56.5
    * - ss_hot
-     - 50.6
-     - Gm2 Xc5
-     - -67.0
+     - 53.0
+     - Gm2 Xc4
+     - 53.0
+     - Gm2 Xc4
+     - -66.6
    * - ff_cold
-     - 83.5
+     - 84.4
      - Gm1 M5
-     - -60.2
+     - 84.4
+     - Gm1 M5
+     - -60.5
    * - ss_cold_plow
-     - 64.8
+     - 65.8
      - Gm1 M5
-     - -59.0
+     - 65.8
+     - Gm1 M5
+     - -59.3
    * - ff_hot_vlow
-     - -166
+     - -163.2
+     - Gm2 Xc4
+     - -163.1
      - Gm2 Xc5
-     - -66.9
+     - -66.6
    * - ff_phigh
-     - 80.9
+     - 81.1
      - Gm2 M5
-     - -62.3
+     - 81.1
+     - Gm2 M5
+     - -62.4
 
-Every margin holds the 50 mV rule at the four CI corners and at ss_cold_plow, and HD3 holds the -52 dBc budget
-everywhere. At ff_hot_vlow the load cascode Xc5 is in triode. M5 and Xc5 share the room between the supply and node
-B, which sits at the gate of M5, so that room is VSG(M5) less the 0.115 V source drop. At ff, 1.62 V and 125 C the lvt
-VSG is lower than the two saturation voltages plus 100 mV. A cascode bias with an L = 1 um diode (instead of
-L = 4 um) was tried and moved the shortfall to M5 at every corner (26 mV at ss_cold with W = 1.2 um). The crossing is
-listed as open. The ladder still behaves there: ``ladder_thd`` gives -70.5 dBc and ``ladder_noise`` 86 uV.
+HD3 holds the -52 dBc budget at every corner, with -56.5 dBc at ss_cold as the worst. Every margin holds the 50 mV
+rule in both ranges at the four CI corners, at ss_cold_plow and at ff_phigh.
 
-The buffer and bias devices are not in ``gyrator_headroom``. Scratch decks of the same kind, not kept in the
-repository, gave at least 96 mV in the buffer (output swinging 0.8 to 1.0 V) and at least 160 mV in the bias at all
-seven corners.
+Two cases miss the rule:
+
+- At ff_hot_vlow the load cascode Xc4/Xc5 of the transconductor is in triode in both ranges. Its least VDS - VDSAT is
+  -163 mV, so it is 213 mV short of the 50 mV rule. M5 and its cascode share VSG(M5), which is too small for both at
+  ff, 1.62 V and 125 C. Three attempts to mend it are recorded in ``failures.rst`` (section "Load cascode at ff,
+  1.62 V, 125 C"), and the case stays on the pending list. The ladder still filters there (see the two crossing
+  tables below).
+- Near the cutoff the inductor carries a larger swing. A first run of the 250 kHz range used the 200 kHz tone of the
+  main range, at 0.8 of that range's cutoff, and the cascode Xc4 of Gm1 then held only 26.5 mV at ss_hot (62.5 mV at
+  ff_phigh and -185 mV at ff_hot_vlow). The main range with an 800 kHz tone (``--at fin=800k``, ss_hot only) gave
+  26.8 mV on the same device, so both ranges alike lose about half of the margin at ss_hot with a full-scale tone near
+  the cutoff. Other corners were not run with such a tone. This case is on the pending list.
+
+The buffer and bias devices are not in ``gyrator_headroom`` and were not checked on this revision.
 
 Block figures
 -------------
+
+``gm_char`` runs one transconductor from its schematic with its outputs held at vcm. Gm and Ro are read at 1 kHz,
+the lag at 1 MHz in the 1 MHz range and at 250 kHz in the 250 kHz range. A positive lag is a phase lag and a negative
+one a lead. The supply current is that of the transconductor alone.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Gm (uS)
-     - Gm lag at 1 MHz (deg)
+     - Gm, 250 kHz range (uS)
+     - Lag at 1 MHz (deg)
+     - Lag at 250 kHz, 250 kHz range (deg)
      - Ro (MOhm)
-     - Buffer PM (deg)
-     - Buffer input noise at 100 kHz (nV/rtHz)
-     - CM loop PM (deg)
-     - Bias settling (us)
+     - Supply current (uA)
    * - tt
-     - 25.21
-     - 0.12
-     - 73.1
-     - 75.3
-     - 18.1
-     - 84.7
-     - 1.13
+     - 25.14
+     - 6.285
+     - -0.47
+     - -0.23
+     - 73.0
+     - 60.2
    * - ss_cold
-     - 21.25
-     - 0.04
-     - 54.5
-     - 86.9
-     - 17.3
-     - 84.2
-     - 1.33
+     - 21.90
+     - 5.475
+     - -0.86
+     - -0.32
+     - 55.0
+     - 39.5
    * - ss_hot
-     - 21.97
-     - -0.42
-     - 38.9
-     - 79.0
-     - 22.9
-     - 84.9
-     - 1.32
+     - 21.52
+     - 5.381
+     - -1.11
+     - -0.41
+     - 42.1
+     - 62.9
    * - ff_cold
-     - 29.23
-     - 0.48
-     - 71.3
-     - 70.6
-     - 14.6
-     - 84.4
-     - 0.97
+     - 29.68
+     - 7.420
+     - 0.00
+     - -0.09
+     - 71.6
+     - 58.9
    * - ss_cold_plow
-     - 29.47
-     - 0.50
-     - 47.3
-     - 72.6
-     - 14.9
-     - 84.0
-     - 1.31
+     - 29.98
+     - 7.494
+     - 0.00
+     - -0.08
+     - 47.4
+     - 59.4
    * - ff_hot_vlow
-     - 23.41
-     - 0.38
-     - 21.6
-     - 72.6
-     - 21.8
-     - 85.1
-     - 1.19
+     - 22.91
+     - 5.729
+     - -0.18
+     - -0.16
+     - 24.9
+     - 71.6
    * - ff_phigh
-     - 21.39
-     - -0.15
+     - 21.50
+     - 5.375
+     - -0.99
+     - -0.38
      - 84.6
-     - 81.4
-     - 19.4
-     - 85.0
-     - 1.07
+     - 48.7
 
-Gm follows 1/R of the resistor corner, which is what the trim takes out at 27 C.
+Gm follows 1/R of the resistor corner, which is what the trim takes out at 27 C. The ratio of the two ranges is 4.000
+at every corner. On the schematic the transconductor leads, because the phase-lead capacitor across Rdeg is sized
+for the extracted core (next section). The lead reaches 1.11 degree at ss_hot and 0.99 degree at ff_phigh, which is
+more than the 1 degree budget in size at ss_hot. The ladders run on the extracted core, where the lag is within budget.
+
+Gm phase on the extracted core
+------------------------------
+
+``gm_phase`` holds the four ladder nodes at vcm, drives one pair differentially at 1 MHz and reads the current into
+the other pair, for Gm1 and Gm2 of the gyrator core in turn. It was run from ``signoff/gyrator_core.toml`` on the
+extracted core and again with ``--schematic``. The budget is 1 degree of lag at 1 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gm, extracted (uS)
+     - Gm1 lag, extracted (deg)
+     - Gm2 lag, extracted (deg)
+     - Gm, schematic (uS)
+     - Gm1 and Gm2 lag, schematic (deg)
+   * - tt
+     - 25.17
+     - 0.28
+     - 0.29
+     - 25.21
+     - -0.47
+   * - ss_cold
+     - 21.93
+     - -0.03
+     - -0.02
+     - 22.00
+     - -0.86
+   * - ss_hot
+     - 21.60
+     - -0.22
+     - -0.21
+     - 21.65
+     - -1.11
+   * - ff_cold
+     - 29.68
+     - 0.62
+     - 0.63
+     - 29.72
+     - 0.00
+
+On the extracted core each Gm stays between a lead of 0.22 degree and a lag of 0.63 degree, inside the budget. The
+wiring adds 0.6 to 0.9 degree of lag against the schematic, and the two Gm of the core agree within 0.02 degree. Gm
+on the extracted core is 0.1 to 0.3% below the schematic.
+
+The crossings were not run. ``signoff/gyrator_core.toml`` holds only the four locked corners and refuses the others
+("there is no corner ss_cold_plow"). The schematic lag at the crossings is in the block figures above (``gm_char``,
+which gives the same lag as ``gm_phase --schematic`` at the four corners).
+
+Floating inductor
+-----------------
+
+``gyrator_z`` drives n1 with n2 held at vcm and reads the impedance of the floating inductor, with the core, cmfb,
+bias and banks at code 11 in the 1 MHz range. It was run from ``signoff/gyrator_core.toml`` on the extracted core.
+The loss is the real part of the impedance as a share of its reactance at 1 MHz, judged by the 5% row
+``inductor_loss``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Loss at 1 MHz (%)
+     - L at 1 MHz (mH)
+     - L at 100 kHz (mH)
+   * - tt
+     - -0.77
+     - 12.57
+     - 12.43
+   * - ss_cold
+     - 0.24
+     - 18.86
+     - 18.54
+   * - ss_hot
+     - 0.97
+     - 19.43
+     - 19.17
+   * - ff_cold
+     - -1.93
+     - 7.90
+     - 7.83
+
+The loss holds the row at every corner, with -1.93% at ff_cold as the largest. It falls as the Gm lag of the
+previous section rises, and turns negative at tt and ff_cold, where the lag is largest.
 
 Trim banks
 ----------
 
-``bank_cap`` measures each bank's capacitance at 1 MHz by AC, with the fixed node loads placed in the deck.
+``bank_cap`` measures each bank's capacitance at 1 MHz by AC over all 32 codes, on the schematic of ``cap_trim``. The
+deck places its own stand-in loads of 150 fF on n1 and n2 and 100 fF on cp and cn, so the figures are whole-node
+capacitances against those loads, not against the extracted ones (next section).
 
 .. list-table::
    :header-rows: 1
@@ -153,41 +276,79 @@ Trim banks
      - s on n1 (%)
      - s on cp (%)
      - Largest step (%)
-     - 2 pi f Ron C (%)
+     - Smallest step (%)
+     - 2 pi f Ron C on n1 (%)
+     - 2 pi f Ron C on cp (%)
    * - tt
-     - 3.834
-     - 15.34
-     - 2.97
-     - 2.97
-     - 2.89
-     - 0.11
-   * - ss_cold
-     - 4.368
-     - 17.32
-     - 3.01
+     - 3.746
+     - 15.00
+     - 3.00
      - 2.99
-     - 2.92
-     - 0.12
-   * - ss_hot
-     - 4.368
-     - 17.32
-     - 3.01
-     - 2.98
-     - 2.92
-     - 0.17
-   * - ff_cold
-     - 3.344
-     - 13.48
-     - 2.92
      - 2.96
-     - 2.87
+     - 1.55
+     - 0.10
+     - 0.10
+   * - ss_cold
+     - 4.268
+     - 16.94
+     - 3.04
+     - 3.01
+     - 3.00
+     - 1.56
+     - 0.12
+     - 0.11
+   * - ss_hot
+     - 4.268
+     - 16.94
+     - 3.04
+     - 3.01
+     - 3.00
+     - 1.56
+     - 0.16
+     - 0.15
+   * - ff_cold
+     - 3.266
+     - 13.19
+     - 2.95
+     - 2.98
+     - 2.91
+     - 1.54
      - 0.06
+     - 0.05
 
-The largest step of the banks alone is the step from code 0; ``trim_sweep`` reads 2.80 to 2.82% on the ladder. The
-MIM area of the four banks is 26,700 um^2.
+The largest step of the banks alone is 2.997% at ss_cold and 2.995% at ss_hot, just inside 3%. The trim step row of
+CI is judged on the ladder by ``trim_sweep``, which was not run for this record. The smallest step stays above 1.5%,
+so every bank rises with the code. ``tools/cap_trim.py`` gives a MIM area of 26,139 um^2 for the four banks.
+
+Node capacitance
+----------------
+
+``node_cap`` holds the four ladder nodes at their operating level, drives one at a time at 1 MHz and subtracts a
+second bank at the same code, which leaves the fixed capacitance of everything else on the node. It was run at tt
+from ``benches/offline.toml``, with the extracted core in the ladder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Fixed capacitance (fF)
+   * - n1
+     - 174.4
+   * - n2
+     - 217.5
+   * - cp
+     - 182.4
+   * - cn
+     - 177.6
+
+Each node carries 24 to 82 fF more than the stand-in load of ``bank_cap``.
 
 Ladder at the crossings
 -----------------------
+
+``ladder_trim``, ``ladder_thd`` and ``ladder_noise`` trim at 27 C and 1.80 V on the corner's process and then run at
+the corner with that code, in the 1 MHz range, on the extracted core (``make crossings``). The cutoff before trim is
+read at the default code 11.
 
 .. list-table::
    :header-rows: 1
@@ -196,112 +357,137 @@ Ladder at the crossings
      - Trim code
      - Cutoff error after trim (%)
      - Before trim (%)
+     - Peaking (dB)
      - THD (dBc)
-     - Noise (uV)
-     - Shape error at code 11 (dB)
+     - Noise, 1 kHz to 1 MHz (uV)
    * - ss_cold_plow
      - 31
-     - -5.64
-     - 35.5
-     - -60.3
-     - 57.6
-     - 0.08
+     - -1.70
+     - +41.5
+     - 0.017
+     - -61.3
+     - 58.0
    * - ff_hot_vlow
-     - 11
-     - -5.02
-     - -5.02
-     - -70.5
-     - 86.2
-     - 0.30
+     - 12
+     - -7.80
+     - -5.77
+     - 0.013
+     - -68.6
+     - 86.8
    * - ff_phigh
-     - 0
-     - -0.87
-     - -24.7
-     - -63.0
-     - 74.3
-     - 0.27
+     - 1
+     - -1.02
+     - -22.8
+     - 0.006
+     - -63.4
+     - 74.5
 
-At ss_cold_plow and ff_phigh the trim returns an end code, so the passive corners crossed with the opposite
-transistor corner use up the whole trim range at 27 C. The cutoff still lands inside the 12% row. At -40 C the cutoff
-falls by about 6% from its 27 C value at ss, because Gm R falls there (see the pending list).
+The cutoff after trim lands inside the 12% row at all three crossings, and peaking, THD and noise hold the limits of
+their rows. At ss_cold_plow the trim returns the end code 31, so the passive corner crossed with the opposite
+transistor corner uses up the whole trim range at 27 C. At ff_hot_vlow the cutoff after trim is -7.80%, beyond the
+6% of the stretch row (which is judged at the CI corners only), because Gm R rises less with temperature there than
+the terminations need (``failures.rst``, "Gm R over temperature").
 
-After the bias core change
---------------------------
+250 kHz range at the crossings
+------------------------------
 
-These runs follow the wider bias core described in ``failures.rst`` (Gm R over temperature), on the schematic, with
-the nominal sample only (``--samples 0``). ``gm_temp`` prints each Gm term and Gm R at -40, 27 and 125 C at the
-corner's process and supply.
+``ladder_trim_250k`` and ``ladder_noise_250k`` are the same benches with the range pin at 1 and the trim tone of the
+range, on the extracted core (``make crossings``). ``ladder_noise_250k`` was also run at tt and ss_hot, since no
+other record holds its figures.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Cutoff after trim, 1 MHz (%)
-     - Cutoff after trim, 250 kHz (%)
-     - Gm (uS)
-     - Gm, 250 kHz range (uS)
-     - Least margin (mV)
-     - Device
-     - Bias settling (us)
-   * - tt
-     - +0.72
-     - -1.03
-     - 25.14
-     - 6.29
-     - 83.3
-     - Gm1 M5
-     - 1.06
-   * - ss_cold
-     - -2.76
-     - -4.40
-     - 21.91
-     - 5.48
-     - 54.1
-     - Gm1 M5
-     - 1.20
-   * - ss_hot
-     - -2.67
-     - -3.92
-     - 21.49
-     - 5.37
-     - 52.6
-     - Gm2 Xc4
-     - 1.24
-   * - ff_cold
-     - +2.64
-     - +2.14
-     - 29.72
-     - 7.43
-     - 84.3
-     - Gm1 M5
-     - 0.92
+     - Trim code
+     - Cutoff error after trim (%)
+     - Before trim (%)
+     - Peaking (dB)
+     - Noise, 1 kHz to 1 MHz (uV)
    * - ss_cold_plow
-     - -2.82
-     - -3.31
-     - 30.02
-     - 7.50
-     - 65.7
-     - Gm1 M5
-     - not run
+     - 31
+     - -3.89
+     - +36.9
+     - 0.027
+     - 135.7
    * - ff_hot_vlow
-     - -6.65
-     - -8.74
-     - 22.88
-     - 5.72
-     - -163
-     - Gm2 Xc4
-     - not run
+     - 11
+     - -8.11
+     - -8.11
+     - 0.031
+     - 192.9
    * - ff_phigh
-     - -1.05
-     - -2.52
-     - 21.49
-     - 5.37
-     - 81.2
-     - Gm2 M5
+     - 0
+     - +0.24
+     - -23.6
+     - 0.019
+     - 174.4
+   * - tt
+     - 12
      - not run
+     - not run
+     - not run
+     - 165.5
+   * - ss_hot
+     - 2
+     - not run
+     - not run
+     - not run
+     - 201.4
 
-The 250 kHz column is ``ladder_trim_250k``. Its runs at tt, ss_cold, ss_hot and ff_cold were made after the long
-resistors of the transconductor were split into drawn bars, all other runs before. ``gyrator_headroom`` ties the core's range port to 0, so the margins are
-those of the 1 MHz range. Before the change the same benches on the same revision gave -6.46% at ss_cold, -0.25% at
-ss_hot, -0.83% at ff_cold, -1.07% at tt and -4.05% at ff_hot_vlow in the 1 MHz range, and -8.18% at ss_cold in the
-250 kHz range.
+The cutoff after trim lands inside the 12% row and peaking under 0.5 dB at the three crossings. At ff_hot_vlow the
+trim keeps the default code and the cutoff is -8.11%, beyond 6% for the same reason as in the 1 MHz range. The trim
+returns end codes at ss_cold_plow (31) and ff_phigh (0).
+
+The noise of the 250 kHz range is 136 to 201 uV over the same band, above the 100 uV that the 1 MHz range is held
+to. No row judges the noise of this range. There is no THD bench for the range, so THD was not measured.
+
+Output offset
+-------------
+
+``supply`` settles the whole filter at the default code with the input at vcm and reads the mean levels from 20 to
+30 us. It was run from ``signoff/filter.toml`` at tt with five mismatch samples (``--samples 5``), on the extracted
+core. Offsets are taken against vcm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - out (mV)
+     - n1 (mV)
+     - n2 (mV)
+     - Supply current (uA)
+   * - nominal
+     - 0.99
+     - 0.01
+     - 0.01
+     - 221.4
+   * - 1
+     - 12.36
+     - 4.56
+     - 12.77
+     - 219.9
+   * - 2
+     - 2.30
+     - 3.95
+     - 1.56
+     - 226.1
+   * - 3
+     - -3.43
+     - -2.23
+     - -4.49
+     - 219.9
+   * - 4
+     - -2.48
+     - -1.64
+     - -4.18
+     - 215.7
+   * - 5
+     - -2.83
+     - 0.34
+     - -1.63
+     - 215.7
+
+The output offset spans -3.43 to +12.36 mV over the five samples, with a mean of 1.18 mV and a sigma of 6.65 mV.
+In the largest sample the output follows n2 (12.77 mV), so that offset arises ahead of the buffer. No row judges
+the offset.
