@@ -491,3 +491,56 @@ core. Offsets are taken against vcm.
 The output offset spans -3.43 to +12.36 mV over the five samples, with a mean of 1.18 mV and a sigma of 6.65 mV.
 In the largest sample the output follows n2 (12.77 mV), so that offset arises ahead of the buffer. No row judges
 the offset.
+
+Terminations at DC
+------------------
+
+``termination_dc`` pushes 1 uA into in (n1 held at vcm) and into n2 (vcm held) and reads Rs and RL in both states of
+the range pin, on the schematic of ``terminations``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rs, range 0 (kOhm)
+     - RL, range 0 (kOhm)
+     - Rs, range 1 (kOhm)
+     - RL, range 1 (kOhm)
+   * - tt
+     - 40.03
+     - 40.03
+     - 160.0
+     - 160.0
+   * - ss_cold
+     - 44.10
+     - 44.12
+     - 175.7
+     - 175.7
+   * - ss_hot
+     - 47.91
+     - 47.99
+     - 191.4
+     - 191.4
+   * - ff_cold
+     - 33.43
+     - 33.43
+     - 133.7
+     - 133.7
+   * - ss_cold_plow
+     - 33.09
+     - 33.12
+     - 131.6
+     - 131.6
+   * - ff_hot_vlow
+     - 42.72
+     - 42.79
+     - 170.8
+     - 170.8
+   * - ff_phigh
+     - 45.91
+     - 45.90
+     - 183.5
+     - 183.5
+
+Each switch conducts at range 0 and is open at range 1, and the ratio of the two states is 4.00 at every corner. The
+switches add at most 0.26% to the 1 MHz range's value (RL at ss_hot).
