@@ -94,9 +94,9 @@ capacitance in all (`gyrator_core.wiring_fF`, 2585 fF, from Magic's extraction t
 one transconductor cell placed twice and mirrored about the core's axis. Every finger or stack is its own diffusion
 island, the input pairs and their split tails are interdigitated with shorted dummies at the ends, the Rf sections
 with their quarter taps stand in common centroid in one row of straight bars, and each group sits in its own tap ring.
-The ladder nodes carry 61 to 70 fF of wiring each. The area is above the 0.03 mm^2 that the plan budgeted, because the
-rows are of unequal length. `make gds` builds `build/gds/gyrator_core.gds`, which is never
-committed, and `make layout_png` renders the picture with the klayout module of `$PYTHON_EXE`.
+The ladder nodes carry 61 to 70 fF of wiring each. The area is above the 0.03 mm^2 budget, because the rows are of
+unequal length. `make gds` builds `build/gds/gyrator_core.gds`, which is never committed, and `make layout_png`
+renders the picture with the klayout module of `$PYTHON_EXE`.
 
 ## Pins
 
