@@ -173,7 +173,7 @@ one a lead. The supply current is that of the transconductor alone.
 
 Gm follows 1/R of the resistor corner, which is what the trim takes out at 27 C. The ratio of the two ranges is 4.000
 at every corner. On the schematic the transconductor leads, because the phase-lead capacitor across Rdeg is sized
-for the extracted core (next section). The lead reaches 1.11 degree at ss_hot and 0.99 degree at ff_phigh, which is
+for the extracted core (next section). The phase lead reaches 1.11 degree at ss_hot and 0.99 degree at ff_phigh, which is
 more than the 1 degree budget in size at ss_hot. The ladders run on the extracted core, where the lag is within budget.
 
 Gm phase on the extracted core
