@@ -61,7 +61,7 @@ case, and what it showed on the schematic is in ``doc/failures.rst`` and in the 
      - In the 250 kHz range the same Ro and Rcm are four times the loss relative to R.
      - medium
      - The loss floors of finding 1 keep it at 2% of R.
-     - not built yet (pending)
+     - ``ladder_ac_250k`` at tt (0.28 dB of shape error, extracted core) and ``ladder_trim_250k`` at every corner
    * - 9
      - The res_high_po drift is -5.8% at 125 C, so the 6% stretch row misses at ss_hot.
      - medium
