@@ -11,14 +11,7 @@ Xdbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 
 Vsrc src 0 {vcm}
 Rsrc src in 400
 Xterm in n1 n2 vcm 0 vdd 0 terminations
-* BANKS AT THE DEFAULT CODE
-Xbank n1 n2 cp cn trim4 trim3 trim2 trim1 trim0 vdd 0 cap_trim
-Vhigh high 0 {vdd}
-Rtrim4 0 trim4 1k
-Rtrim3 high trim3 1k
-Rtrim2 0 trim2 1k
-Rtrim1 high trim1 1k
-Rtrim0 high trim0 1k
+.include benches/banks_code11.inc
 
 .include cells/gyrator_core.spice
 

@@ -18,12 +18,7 @@ Xdbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 
 Vsrc src 0 dc {vcm} sin({vcm} 0.1 {fin})
 Rsrc src in 400
 Xterm in n1 n2 vcm range vdd 0 terminations
-Xbank n1 n2 cp cn b4 b3 b2 b1 b0 vdd 0 cap_trim
-Vb4 b4 0 0
-Vb3 b3 0 {vdd}
-Vb2 b2 0 0
-Vb1 b1 0 {vdd}
-Vb0 b0 0 {vdd}
+.include benches/banks_code11.inc
 Cload n2 0 0.5p
 
 .include cells/gyrator_core.spice

@@ -15,16 +15,10 @@ Xdbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 
 Vn1 n1 vcm dc 0 ac 1
 Vn2 n2 vcm dc 0
 
-* CORE, LOOP AND BANKS AT CODE 11
+* CORE AND LOOP
 Xcore n1 n2 cp cn cmc cmr ib_gm1 ib_gm2 range vdd 0 gyrator_core
 Xcmfb cp cn vcm cmc cmr ib_cmfb vdd 0 cmfb
-Xbank n1 n2 cp cn trim4 trim3 trim2 trim1 trim0 vdd 0 cap_trim
-Vhigh high 0 {vdd}
-Rtrim4 0 trim4 1k
-Rtrim3 high trim3 1k
-Rtrim2 0 trim2 1k
-Rtrim1 high trim1 1k
-Rtrim0 high trim0 1k
+.include benches/banks_code11.inc
 Rrange 0 range 1k
 
 .control

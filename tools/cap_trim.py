@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model.trim import BITS, DEFAULT_CODE, STEP_RISE  # noqa: E402
+from model.trim import BITS, DEFAULT_CODE, STEP_RISE, TONE  # noqa: E402
 
 # FIXED LOAD FROM THE OTHER BLOCKS, fF
 # Whole-node capacitance of everything on each ladder node but its bank: core, terminations,
@@ -141,7 +141,7 @@ def bank_netlist(node, size):
         units = 2**bit
         trim, inverted, gate, plate = f"trim{bit}", f"{node}_inv{bit}", f"{node}_gate{bit}", f"{node}_plate{bit}"
         ron = RON_OHM_UM_SS_COLD / (size["switch_w"] * units)
-        wrc = 2 * math.pi * FC * ron * size["unit_ff"] * units * 1e-15
+        wrc = 2 * math.pi * TONE * ron * size["unit_ff"] * units * 1e-15
         lines.append(f"* bit {bit}")
         lines.append(mos(f"XM{node}_inv_p{bit}", inverted, trim, "vdd", "vdd", "pfet_01v8", INV_P_W, INV_L))
         lines.append(mos(f"XM{node}_inv_n{bit}", inverted, trim, "vss", "vss", "nfet_01v8", INV_N_W, INV_L))
@@ -173,8 +173,8 @@ def main():
         unit_area = size["unit_w"] ** 2
         bank_area = unit_area * (2**BITS - 1 + size["base_count"]) + size["rest_w"] ** 2
         area += bank_area
-        wrc_cold = 2 * math.pi * FC * RON_OHM_UM_SS_COLD / size["switch_w"] * size["unit_ff"] * 1e-15
-        wrc_hot = 2 * math.pi * FC * RON_OHM_UM_SS_HOT / size["switch_w"] * size["unit_ff"] * 1e-15
+        wrc_cold = 2 * math.pi * TONE * RON_OHM_UM_SS_COLD / size["switch_w"] * size["unit_ff"] * 1e-15
+        wrc_hot = 2 * math.pi * TONE * RON_OHM_UM_SS_HOT / size["switch_w"] * size["unit_ff"] * 1e-15
         print(f"{node}: unit {size['unit_w']:.3f} um ({size['unit_ff']:.2f} fF), rho {size['rho']:.4f}, "
               f"base {size['base_units']:.2f} units = {size['base_count']} units and {size['rest_w']:.3f} um "
               f"({size['base_ff']:.0f} fF), switch {size['switch_w']:.2f} um/unit, "
