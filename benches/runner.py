@@ -56,11 +56,18 @@ def stimulus(code, range_pin=0):
 
 
 def run(name, body, code, temp=None, vdd=None, range_pin=0):
-    """Writes and runs one deck in the run folder and returns its log."""
+    """Writes and runs one ladder deck in the run folder and returns its log."""
+    return _simulate(name, [header(temp, vdd), cells(), stimulus(code, range_pin), body])
+
+
+def run_block(name, body, temp=None, vdd=None):
+    """A block deck: the corner's header and the cells, with no ladder around them."""
+    return _simulate(name, [header(temp, vdd), cells(), body])
+
+
+def _simulate(name, parts):
     deck = folder() / f"{name}.sp"
-    deck.write_text("\n".join([
-        f"* {name}", header(temp, vdd), cells(), stimulus(code, range_pin), body, ".end", "",
-    ]))
+    deck.write_text("\n".join([f"* {name}", *parts, ".end", ""]))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder(), capture_output=True, text=True,
                             timeout=1200)
     log = result.stdout + result.stderr
@@ -68,6 +75,22 @@ def run(name, body, code, temp=None, vdd=None, range_pin=0):
     if result.returncode != 0 or _ERROR.search(log):
         raise SimulationError(f"ngspice failed on {deck}; see {name}.log")
     return log
+
+
+def printed(log, names):
+    """Values that a deck echoed as 'name = number', one for each name, which must be there."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", log, flags=re.M)
+        if len(found) != 1:
+            raise SimulationError(f"{name} was printed {len(found)} times, not once")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise SimulationError(f"{name} = {found[0]} is not a number") from None
+        if not np.isfinite(values[name]):
+            raise SimulationError(f"{name} = {found[0]} is not finite")
+    return values
 
 
 def table(name, columns):

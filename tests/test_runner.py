@@ -76,3 +76,28 @@ def test_garbled_table_fails(run_folder):
     (run_folder / "gain.txt").write_text(" 1e3 -6.0\n 1e4 nonsense\n")
     with pytest.raises(ValueError):
         runner.table("gain.txt", 1)
+
+
+# PRINTED FIGURES
+
+LOG = """Circuit: block
+gm1_real = 2.5e-05
+g_out1 = 1.4e-08
+noise_line = 3
+"""
+
+
+def test_printed_reads_each_name():
+    values = runner.printed(LOG, ["gm1_real", "g_out1"])
+    assert values == {"gm1_real": 2.5e-05, "g_out1": 1.4e-08}
+
+
+@pytest.mark.parametrize("log", [
+    LOG.replace("g_out1 = 1.4e-08\n", ""),
+    LOG + "g_out1 = 1.5e-08\n",
+    LOG.replace("1.4e-08", "nan"),
+    LOG.replace("1.4e-08", "1.4e-08x"),
+])
+def test_printed_fails_on_missing_repeated_or_garbled(log):
+    with pytest.raises(runner.SimulationError):
+        runner.printed(log, ["gm1_real", "g_out1"])
