@@ -1,23 +1,38 @@
 .subckt bias vdd vss ib_gm1 ib_gm2 ib_cmfb ib_buf
 
 * BETA MULTIPLIER
-Xn1 nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=4 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ 5 uA, tt_27 L=4 gm/ID 12: 0.67 uA/um, wide enough to flatten Gm R over temperature (gm_temp)
-Xn2a pc nb nr vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=4 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ K = 4, tt_27 L=4 gm/ID 19: 0.17 uA/um
-Xn2b pc nb nr vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=4 ad=2.18 as=2.18 pd=15.58 ps=15.58
-Xn2c pc nb nr vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=4 ad=2.18 as=2.18 pd=15.58 ps=15.58
-Xn2d pc nb nr vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=4 ad=2.18 as=2.18 pd=15.58 ps=15.58
-Xrb nr vss vss sky130_fd_pr__res_high_po_0p35 l=14.2 $ 15.0 kOhm, 5.0 uA at tt
+Xn1 nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=22.5 l=12 ad=6.53 as=6.53 pd=45.58 ps=45.58 $ 5 uA at gm/ID 12; W/L = 1.875 flattens Gm R over temperature (gm_temp), 270 um^2 of gate for matching
+Xn2a pc nb nr vss sky130_fd_pr__nfet_01v8_lvt w=22.5 l=12 ad=6.53 as=6.53 pd=45.58 ps=45.58 $ K = 4, gm/ID 19
+Xn2b pc nb nr vss sky130_fd_pr__nfet_01v8_lvt w=22.5 l=12 ad=6.53 as=6.53 pd=45.58 ps=45.58
+Xn2c pc nb nr vss sky130_fd_pr__nfet_01v8_lvt w=22.5 l=12 ad=6.53 as=6.53 pd=45.58 ps=45.58
+Xn2d pc nb nr vss sky130_fd_pr__nfet_01v8_lvt w=22.5 l=12 ad=6.53 as=6.53 pd=45.58 ps=45.58
+Xrba1 nr ra1 vss sky130_fd_pr__res_high_po_0p35 l=14.46 $ 15.0 kOhm as four parallel strings of four bars, 5.0 uA at tt
+Xrba2 ra1 ra2 vss sky130_fd_pr__res_high_po_0p35 l=14.46
+Xrba3 ra2 ra3 vss sky130_fd_pr__res_high_po_0p35 l=14.46
+Xrba4 ra3 vss vss sky130_fd_pr__res_high_po_0p35 l=14.46
+Xrbb1 nr rb1 vss sky130_fd_pr__res_high_po_0p35 l=14.46
+Xrbb2 rb1 rb2 vss sky130_fd_pr__res_high_po_0p35 l=14.46
+Xrbb3 rb2 rb3 vss sky130_fd_pr__res_high_po_0p35 l=14.46
+Xrbb4 rb3 vss vss sky130_fd_pr__res_high_po_0p35 l=14.46
+Xrbc1 nr rc1 vss sky130_fd_pr__res_high_po_0p35 l=14.46
+Xrbc2 rc1 rc2 vss sky130_fd_pr__res_high_po_0p35 l=14.46
+Xrbc3 rc2 rc3 vss sky130_fd_pr__res_high_po_0p35 l=14.46
+Xrbc4 rc3 vss vss sky130_fd_pr__res_high_po_0p35 l=14.46
+Xrbd1 nr rd1 vss sky130_fd_pr__res_high_po_0p35 l=14.46
+Xrbd2 rd1 rd2 vss sky130_fd_pr__res_high_po_0p35 l=14.46
+Xrbd3 rd2 rd3 vss sky130_fd_pr__res_high_po_0p35 l=14.46
+Xrbd4 rd3 vss vss sky130_fd_pr__res_high_po_0p35 l=14.46
 
-Xp1 sa pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ tt_27 L=2 gm/ID 10: 0.39 uA/um
+Xp1 sa pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ W/L = 6, 0.21 uA/um; L = 4 for four times the gate area of L = 2, for matching
 Xc1 nb casc sa vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ tt_27 L=1 gm/ID 12: 0.45 uA/um
-Xp2 pc pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xp2 pc pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * CASCODE GATE
 * Xp3 runs in strong inversion, so its overdrive sets 0.28 to 0.54 V across
 * every mirror device and rises with their VDSAT at high temperature. A mirror
 * diode taken from the cascode drain leaves no room for both devices at ff,
 * 1.62 V and 125 C.
-Xn3 casc nb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.875 l=4 ad=0.54 as=0.54 pd=4.33 ps=4.33 $ 1.1 uA, a quarter of Xn1
+Xn3 casc nb vss vss sky130_fd_pr__nfet_01v8_lvt w=5.625 l=12 ad=1.63 as=1.63 pd=11.83 ps=11.83 $ 1.1 uA, a quarter of Xn1
 Xp3 casc casc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 2.5 uA/um, gm/ID 3.6 at tt
 
 * START-UP
@@ -31,13 +46,13 @@ Xsi pc su nb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=
 Xsc casc su vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * OUTPUTS
-Xo1 s1 pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copies Xp1
+Xo1 s1 pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ copies Xp1
 Xk1 ib_gm1 casc s1 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copies Xc1
-Xo2 s2 pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xo2 s2 pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 Xk2 ib_gm2 casc s2 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xo3 s3 pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xo3 s3 pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 Xk3 ib_cmfb casc s3 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xo4 s4 pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xo4 s4 pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 Xk4 ib_buf casc s4 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * WIRE LOADS

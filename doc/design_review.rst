@@ -24,7 +24,7 @@ case, and what it showed on the schematic is in ``doc/failures.rst`` and in the 
      - Ro of at least 20 MOhm per Gm output and Rcm of at least 5 MOhm. The threshold is the gain at 1 MHz of the
        lossy ladder tuned to 1.00 MHz (``model/ladder.py``), and the last code is chosen by predicted cutoff.
      - ``tests/test_trim.py`` (lossy ladder at -6.3 dB, and the lossless threshold shown to trim it high);
-       ``gm_char`` for Ro; ``model_trim`` is not built yet (pending)
+       ``gm_char`` for Ro; ``model_trim`` (the procedure over 1,000 model parts at tt, ss_cold and ff_cold)
    * - 2
      - M4, M5 as pfet_01v8 need 1.3 V of VSG at ss_cold, which leaves the pair's drains at 0.3 V.
      - high

@@ -16,8 +16,8 @@ PARTS = 1000
 # bias core, so most of their spread is common. The banks' figure is from 100 samples of
 # bank_cap at tt (0.35 fF in 2.8 pF at code 0).
 SIGMA = {
-    0: {"gm_mean": 0.0343, "gm_ratio": 0.0160, "lag_deg": 0.146, "r": 0.0015},
-    1: {"gm_mean": 0.0344, "gm_ratio": 0.0162, "lag_deg": 0.036, "r": 0.0007},
+    0: {"gm_mean": 0.0142, "gm_ratio": 0.0082, "lag_deg": 0.060, "r": 0.0015},
+    1: {"gm_mean": 0.0138, "gm_ratio": 0.0099, "lag_deg": 0.0155, "r": 0.0007},
 }
 SIGMA_BANK = 1.3e-4
 
