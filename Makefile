@@ -4,7 +4,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all ac test pytest signoff tables cells gds layout_png headroom linearity crossings clean
+.PHONY: all ac test pytest signoff tables cells gds layout_png headroom linearity crossings datasheet clean
 
 all: ac
 
@@ -59,6 +59,16 @@ crossings: $(VENV)/done cells gds
 	  signoff sim benches/offline.toml gyrator_headroom --corner $$corner --schematic --at range_pin=0,1 || exit 1; \
 	  for bench in gm_char ladder_trim ladder_trim_250k ladder_thd ladder_noise ladder_noise_250k; do \
 	    signoff sim benches/offline.toml $$bench --corner $$corner --samples 0 || exit 1; done; done
+
+# DATASHEET
+# After make test: the curves and tables of doc/datasheet.md from that run of signoff/filter.toml, with the step
+# response and supply rejection, which no row judges, run here.
+datasheet: $(VENV)/done cells gds
+	@test -f build/signoff/filter/spec/values.csv || { echo "run make test first: build/signoff/filter/spec is missing"; exit 1; }
+	signoff sim benches/offline.toml ladder_step --corner tt --samples 0 --out build/datasheet/ladder_step
+	signoff sim benches/offline.toml supply_rejection --corner tt,ss_cold,ss_hot,ff_cold --samples 0 --out build/datasheet/supply_rejection
+	$(PYTHON) tools/datasheet.py --spec build/signoff/filter/spec --offline build/datasheet \
+	  --run "the signoff run of signoff/filter.toml by make test, and the ladder_step and supply_rejection runs of make datasheet, all on commit $$(git rev-parse --short HEAD) with $$(git status --porcelain --untracked-files=no | wc -l) files changed" 
 
 clean:
 	rm -rf build

@@ -28,7 +28,7 @@ case, and what it showed on the schematic is in ``doc/failures.rst`` and in the 
    * - 2
      - M4, M5 as pfet_01v8 need 1.3 V of VSG at ss_cold, which leaves the pair's drains at 0.3 V.
      - high
-     - pfet_01v8_lvt for M4, M5, every PMOS driven from nodes A and B, and the PMOS mirrors of the buffer and cmfb.
+     - pfet_01v8_lvt for M4, M5, every PMOS driven from nodes A and B, and the PMOS devices of the buffer and the cmfb mirror.
      - ``make headroom`` (``gyrator_headroom`` at ss_cold, 52.9 mV of least margin)
    * - 3
      - n1 and n2 carry the signal's common mode, so Gm1's input falls to 0.85 V on a negative peak and a tail

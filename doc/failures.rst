@@ -98,6 +98,15 @@ Bias and buffer
   degrees at ff_cold, and Rz went from 6.9 to 9.9 kOhm for 70.6 degrees.
 - With the start-up branch left open, junction leakage alone starts the bias at ss_hot after 13.5 us, which is under
   the 20 us limit. The planted fault is therefore caught at tt, ss_cold and ff_cold only.
+- The buffer let the supply through: ``supply_rejection`` (extracted core, default code) read -25 dB from vdd to out
+  at 1 MHz and -19.5 dB at 2 MHz at tt, where n2, the node it follows, read -51 and -48 dB. The output device was a
+  PMOS common source from vdd, and the Miller capacitor tied its gate to out, so above the loop's dominant pole the
+  gate stopped following vdd and the device's current, and out, carried the ripple. The first stage is now a folded
+  cascode: the NMOS pair folds into PMOS sources and cascodes and an NMOS mirror, so the first stage's output is
+  referred to vss, and the output device is an NMOS common source with a PMOS current source. The gates of the PMOS
+  sources are low-passed by 100 kOhm against their own 2 pF. out now reads 1.0 to 1.5 dB above n2 at 1 MHz and 0.9
+  to 2.1 dB above at 2 MHz at tt, ss_cold, ss_hot, ff_cold and ff_hot_vlow (``supply_rejection`` in
+  ``benches/offline.toml``), and ``buffer_pm`` is 70.8 to 84.3 degrees at the four sign-off corners (schematic).
 
 Trim banks and terminations
 ---------------------------
@@ -127,6 +136,8 @@ Benches
 - ``$dev[vds]`` inside a ``foreach`` is read as an array index, so the device loop of ``gyrator_headroom`` is unrolled.
 - The tone-ratio window of ``ladder_tran`` first started exactly at the saved start time and came out one sample short.
   The saved waveform now starts 1 us earlier.
+- In ``block_hd3`` the first saved transient point fell one step after the start of the analysis window, so the
+  window came out one sample short. The saved waveform now starts half a period earlier.
 
 Gm R over temperature
 ---------------------
@@ -237,3 +248,19 @@ Drawn core
   code 0 and landed at -5.8%. The spread before trim runs from 0.75 of the tt value at ss to 1.32 at ff_cold, which is
   wider than the passive corners alone, so the ideal-ladder target of the banks moved from 1.02 to 1.055 MHz. The
   default code now reads 1037 kHz at tt, and the trim returns codes 1 to 2 at ss_cold and 27 to 28 at ff_cold.
+
+Trim over the model's population
+--------------------------------
+
+The first run of ``model_trim`` (1,000 model parts at 27 C and 1.80 V, seed 20261224) met the 3% row at tt
+(-1.34 to +1.19%) and missed it at ss_cold (-11.2 to +1.4%) and ff_cold (-1.0 to +6.6%). Before trim the parts read
+-32.4 to -10.3% at ss_cold and +14.9 to +53.3% at ff_cold, while codes 0 to 31 bring only -26.4 to +48% at code 11 to
+within 3%. The spread came from the bias core: 100 seeded mismatch samples of the blocks at tt (``mismatch`` in
+``benches/offline.toml``) gave a common Gm sigma of 3.43%, which the ladder turns into 4.5% of cutoff. Most of it was
+the threshold offset between the beta multiplier's Xn1 and Xn2 at 30 um^2 of gate, which the multiplier divides by
+its own small voltage across Rb, and the 24 um^2 PMOS mirror. Xn1 to Xn2d went to L = 12 um at the same W/L (270 um^2
+each), the PMOS mirror and its four output copies to L = 4 um at the same W/L, and Rb to four parallel strings of four
+bars. The common Gm sigma is now 1.42% and Gm1 against Gm2 0.82%. ``model_trim`` then reads -1.56 to +1.33% over
+the three corners, with -24.1 to -15.0% before trim at ss_cold and +27.6 to +43.4% at ff_cold, and the transistor
+``ladder_trim`` at ss_cold reads +0.25% after trim (extracted core). The trim window was not recentred: code 0 is
+within 2.3 points of the lowest part at ss_cold and code 31 within 4.6 points of the highest at ff_cold.

@@ -1,9 +1,13 @@
 Offline runs
 ============
 
-These runs are too long or too many for CI, or cover corners that CI does not run. Every figure below comes from one
-run of the cells and layout of commit 906f684, with the nominal sample only (``--samples 0``) except for the output
-offset. The ladder benches simulate the gyrator core as extracted from ``build/gds/gyrator_core.gds`` and the other
+These runs are too long or too many for CI, or cover corners that CI does not run. The figures come from runs of the
+cells and layout of commit 906f684, with the nominal sample only (``--samples 0``) except for the output offset and
+the mismatch table. Commit 3a85b04 then enlarged the bias core for matching and rebuilt the buffer for supply
+rejection; the transconductor, core layout, banks and terminations did not change. On that commit the headroom runs
+at ss_cold, ss_cold_plow, ff_hot_vlow and ff_phigh, the two sections on the crossings, the noise of the 250 kHz range
+at tt and ss_hot, the output offset and the last two sections were run again, and the tables give those figures.
+Every other figure is from commit 906f684 and was not run again. The ladder benches simulate the gyrator core as extracted from ``build/gds/gyrator_core.gds`` and the other
 blocks from their schematics. ``gm_char`` and ``gm_hd3`` run one transconductor from its schematic, and
 ``gyrator_headroom`` runs with ``--schematic`` because it probes devices by their schematic names. Each section names
 its bench, its corners and its netlist.
@@ -50,9 +54,9 @@ drives one transconductor (schematic) with 51 mV peak differential at 200 kHz in
      - Gm1 M5
      - -63.7
    * - ss_cold
-     - 54.2
+     - 55.3
      - Gm1 M5
-     - 54.2
+     - 55.3
      - Gm1 M5
      - -56.5
    * - ss_hot
@@ -68,31 +72,33 @@ drives one transconductor (schematic) with 51 mV peak differential at 200 kHz in
      - Gm1 M5
      - -60.5
    * - ss_cold_plow
-     - 65.8
+     - 66.8
      - Gm1 M5
-     - 65.8
+     - 66.8
      - Gm1 M5
      - -59.3
    * - ff_hot_vlow
-     - -163.2
+     - -161.0
      - Gm2 Xc4
-     - -163.1
+     - -161.0
      - Gm2 Xc5
      - -66.6
    * - ff_phigh
-     - 81.1
+     - 81.0
      - Gm2 M5
-     - 81.1
+     - 81.0
      - Gm2 M5
      - -62.4
 
-HD3 holds the -52 dBc budget at every corner, with -56.5 dBc at ss_cold as the worst. Every margin holds the 50 mV
+The margins at ss_cold, ss_cold_plow, ff_hot_vlow and ff_phigh are from commit 3a85b04 (``make headroom`` and
+``make crossings``, and once more with ``--out`` to read the device); those at tt, ss_hot and ff_cold and the HD3
+column are from commit 906f684. HD3 holds the -52 dBc budget at every corner, with -56.5 dBc at ss_cold as the worst. Every margin holds the 50 mV
 rule in both ranges at the four CI corners, at ss_cold_plow and at ff_phigh.
 
 Two cases miss the rule:
 
 - At ff_hot_vlow the load cascode Xc4/Xc5 of the transconductor is in triode in both ranges. Its least VDS - VDSAT is
-  -163 mV, so it is 213 mV short of the 50 mV rule. M5 and its cascode share VSG(M5), which is too small for both at
+  -161 mV, so it is 211 mV short of the 50 mV rule. M5 and its cascode share VSG(M5), which is too small for both at
   ff, 1.62 V and 125 C. Three attempts to mend it are recorded in ``failures.rst`` (section "Load cascode at ff,
   1.62 V, 125 C"), and the case stays on the pending list. The ladder still filters there (see the two crossing
   tables below).
@@ -364,25 +370,25 @@ read at the default code 11.
      - Noise, 1 kHz to 1 MHz (uV)
    * - ss_cold_plow
      - 31
-     - -1.70
-     - +41.5
-     - 0.017
-     - -61.3
-     - 58.0
+     - +0.56
+     - +44.7
+     - 0.019
+     - -62.2
+     - 57.8
    * - ff_hot_vlow
-     - 12
+     - 11
      - -7.80
-     - -5.77
-     - 0.013
-     - -68.6
-     - 86.8
+     - -7.80
+     - 0.012
+     - -67.7
+     - 86.3
    * - ff_phigh
      - 1
-     - -1.02
-     - -22.8
+     - -1.32
+     - -23.0
      - 0.006
-     - -63.4
-     - 74.5
+     - -63.3
+     - 74.4
 
 The cutoff after trim lands inside the 12% row at all three crossings, and peaking, THD and noise hold the limits of
 their rows. At ss_cold_plow the trim returns the end code 31, so the passive corner crossed with the opposite
@@ -408,40 +414,41 @@ other record holds its figures.
      - Noise, 1 kHz to 1 MHz (uV)
    * - ss_cold_plow
      - 31
-     - -3.89
-     - +36.9
-     - 0.027
+     - -1.67
+     - +40.1
+     - 0.030
      - 135.7
    * - ff_hot_vlow
      - 11
-     - -8.11
-     - -8.11
-     - 0.031
-     - 192.9
+     - -10.16
+     - -10.16
+     - 0.027
+     - 190.8
    * - ff_phigh
      - 0
-     - +0.24
-     - -23.6
+     - +0.01
+     - -23.8
      - 0.019
-     - 174.4
+     - 173.3
    * - tt
      - 12
      - not run
      - not run
      - not run
-     - 165.5
+     - 164.6
    * - ss_hot
      - 2
      - not run
      - not run
      - not run
-     - 201.4
+     - 199.4
 
 The cutoff after trim lands inside the 12% row and peaking under 0.5 dB at the three crossings. At ff_hot_vlow the
-trim keeps the default code and the cutoff is -8.11%, beyond 6% for the same reason as in the 1 MHz range. The trim
+trim keeps the default code and the cutoff is -10.16%, beyond 6% for the same reason as in the 1 MHz range and
+2.05 points further down than on commit 906f684 (-8.11%), while the 1 MHz range stayed at -7.80%. The trim
 returns end codes at ss_cold_plow (31) and ff_phigh (0).
 
-The noise of the 250 kHz range is 136 to 201 uV over the same band, above the 100 uV that the 1 MHz range is held
+The noise of the 250 kHz range is 136 to 199 uV over the same band, above the 100 uV that the 1 MHz range is held
 to. No row judges the noise of this range. There is no THD bench for the range, so THD was not measured.
 
 Output offset
@@ -460,38 +467,38 @@ core. Offsets are taken against vcm.
      - n2 (mV)
      - Supply current (uA)
    * - nominal
-     - 0.99
+     - -0.06
      - 0.01
      - 0.01
-     - 221.4
+     - 242.5
    * - 1
-     - 12.36
-     - 4.56
-     - 12.77
-     - 219.9
+     - 12.05
+     - 4.81
+     - 13.04
+     - 248.8
    * - 2
-     - 2.30
-     - 3.95
-     - 1.56
-     - 226.1
+     - 3.57
+     - 4.20
+     - 1.82
+     - 245.4
    * - 3
-     - -3.43
-     - -2.23
-     - -4.49
-     - 219.9
+     - -3.27
+     - -2.18
+     - -4.44
+     - 240.7
    * - 4
-     - -2.48
-     - -1.64
-     - -4.18
-     - 215.7
+     - -4.43
+     - -1.80
+     - -4.34
+     - 237.3
    * - 5
-     - -2.83
-     - 0.34
-     - -1.63
-     - 215.7
+     - -1.10
+     - 0.92
+     - -1.07
+     - 233.7
 
-The output offset spans -3.43 to +12.36 mV over the five samples, with a mean of 1.18 mV and a sigma of 6.65 mV.
-In the largest sample the output follows n2 (12.77 mV), so that offset arises ahead of the buffer. No row judges
+The output offset spans -4.43 to +12.05 mV over the five samples, with a mean of 1.36 mV and a sigma of 6.71 mV.
+In the largest sample the output follows n2 (13.04 mV), so that offset arises ahead of the buffer. No row judges
 the offset.
 
 Terminations at DC
@@ -546,3 +553,99 @@ the range pin, on the schematic of ``terminations``.
 
 Each switch conducts at range 0 and is open at range 1, and the ratio of the two states is 4.00 at every corner. The
 switches add at most 0.26% to the 1 MHz range's value (RL at ss_hot).
+
+Mismatch of the block parameters
+--------------------------------
+
+``mismatch`` (``benches/offline.toml``) measures at 27 C and 1.80 V, in both ranges, the figures of each part that
+move the cutoff: Gm1 and Gm2 with their lag at the tone, from the core bench of ``benches/blocks.py`` (extracted
+core), and Rs and RL at DC. It was run on commit 3a85b04 at tt with 100 seeded mismatch samples
+(``signoff sim benches/offline.toml mismatch --corner tt --samples 100``). ``model/population.py`` takes its sigmas
+from this table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 1 MHz range: mean
+     - Sigma
+     - 250 kHz range: mean
+     - Sigma
+   * - Common Gm, sqrt(Gm1 Gm2) (uS)
+     - 25.08
+     - 0.355 (1.42%)
+     - 6.251
+     - 0.0863 (1.38%)
+   * - Gm1 / Gm2
+     - 0.9999
+     - 0.0082
+     - 1.0001
+     - 0.0099
+   * - Lag of Gm1 at the tone (degree)
+     - 0.290
+     - 0.060
+     - -0.062
+     - 0.015
+   * - Lag of Gm2 at the tone (degree)
+     - 0.303
+     - 0.061
+     - -0.051
+     - 0.016
+   * - Rs (kOhm)
+     - 40.03
+     - 0.061 (0.15%)
+     - 160.0
+     - 0.114 (0.07%)
+   * - RL (kOhm)
+     - 40.03
+     - 0.059 (0.15%)
+     - 160.0
+     - 0.114 (0.07%)
+
+Before the bias core was enlarged (``failures.rst``, "Trim over the model's population") the same run gave a common
+Gm sigma of 3.43% and 1.60% between Gm1 and Gm2.
+
+Supply rejection
+----------------
+
+``supply_rejection`` puts a 1 V AC source in vdd of the whole filter at the default code, on the extracted core, and
+reads the gain to out and to n2. It was run on commit 3a85b04 at the four CI corners and at ff_hot_vlow
+(``signoff sim benches/offline.toml supply_rejection --corner tt,ss_cold,ss_hot,ff_cold,ff_hot_vlow``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - out at 1 MHz (dB)
+     - n2 at 1 MHz (dB)
+     - out at 2 MHz (dB)
+     - n2 at 2 MHz (dB)
+   * - tt
+     - -47.7
+     - -48.9
+     - -47.0
+     - -48.2
+   * - ss_cold
+     - -47.0
+     - -48.4
+     - -46.9
+     - -48.7
+   * - ss_hot
+     - -47.3
+     - -48.8
+     - -47.4
+     - -49.5
+   * - ff_cold
+     - -48.8
+     - -49.8
+     - -46.3
+     - -47.3
+   * - ff_hot_vlow
+     - -47.1
+     - -48.4
+     - -46.7
+     - -48.3
+
+out stays within 2.1 dB of n2 at both frequencies at every corner run. Before the buffer was rebuilt it read -25 dB
+at 1 MHz and -19.5 dB at 2 MHz at tt. No row judges this figure; ``make datasheet`` runs it again at the four CI
+corners for the datasheet.

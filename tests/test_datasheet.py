@@ -1,0 +1,112 @@
+import math
+
+import numpy as np
+import pytest
+
+from tools import datasheet
+
+
+def write_supply(folder, corner, out_db, n2_db):
+    """A supply rejection run as wrdata writes it: the scale repeated before each vector."""
+    path = folder / "supply_rejection" / "spec" / "supply_rejection" / corner
+    path.mkdir(parents=True)
+    freq = np.logspace(3, 7, 201)
+    np.savetxt(path / "supply_rejection.txt", np.column_stack([freq, out_db(freq), freq, n2_db(freq)]))
+
+
+def slope(at_1m, per_decade):
+    return lambda freq: at_1m + per_decade * np.log10(freq / 1e6)
+
+
+def test_supply_table_reads_both_nodes_at_1_and_2_mhz(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "CORNERS", ["tt", "ss_cold"])
+    write_supply(tmp_path, "tt", slope(-47.0, 10.0), slope(-49.0, 0.0))
+    write_supply(tmp_path, "ss_cold", slope(-30.0, -20.0), slope(-45.0, 0.0))
+    rows = datasheet.supply_table(tmp_path).splitlines()[2:]
+    assert rows[0] == f"| tt | -47.0 | -49.0 | {-47.0 + 10 * math.log10(2):.1f} | -49.0 |"
+    assert rows[1] == f"| ss_cold | -30.0 | -45.0 | {-30.0 - 20 * math.log10(2):.1f} | -45.0 |"
+
+
+def test_supply_table_fails_on_a_missing_corner(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "CORNERS", ["tt", "ss_cold"])
+    write_supply(tmp_path, "tt", slope(-47.0, 0.0), slope(-49.0, 0.0))
+    with pytest.raises(datasheet.MissingRun):
+        datasheet.supply_table(tmp_path)
+
+
+def test_supply_table_fails_on_a_single_column(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "CORNERS", ["tt"])
+    path = tmp_path / "supply_rejection" / "spec" / "supply_rejection" / "tt"
+    path.mkdir(parents=True)
+    np.savetxt(path / "supply_rejection.txt", np.column_stack([np.logspace(3, 7, 11), np.zeros(11)]))
+    with pytest.raises(datasheet.MissingRun):
+        datasheet.supply_table(tmp_path)
+
+
+def test_printed_keeps_every_value_in_order_and_skips_other_lines(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("fc_agreement_pct = -0.5\nnote: a line\nfc_agreement_pct = 0.25\ncode = 11\n")
+    assert datasheet.printed(log) == {"fc_agreement_pct": [-0.5, 0.25], "code": [11.0]}
+
+
+def test_printed_fails_on_a_missing_log(tmp_path):
+    with pytest.raises(datasheet.MissingRun):
+        datasheet.printed(tmp_path / "command.log")
+
+
+def test_printed_fails_on_a_garbled_number(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("noise_model_uv = 7o.4\n")
+    with pytest.raises(ValueError):
+        datasheet.printed(log)
+
+
+def trim_log(folder, corner, low, high):
+    path = folder / "model_trim" / corner
+    path.mkdir(parents=True)
+    lines = []
+    for suffix in ("", "_250k"):
+        lines += [f"fc_error{suffix}_pct = {high}", f"fc_error{suffix}_pct = {low}", f"fc_error{suffix}_sigma_pct = 0.5",
+                  f"fc_untrimmed{suffix}_pct = 20.0", f"fc_untrimmed{suffix}_pct = -10.0",
+                  f"code_min{suffix} = 3", f"code_max{suffix} = 9"]
+    (path / "command.log").write_text("\n".join(lines) + "\n")
+
+
+def test_trim_table_gives_the_worst_of_each_sign(tmp_path):
+    trim_log(tmp_path, "tt", -1.25, 0.5)
+    trim_log(tmp_path, "ss_cold", -0.5, 2.0)
+    trim_log(tmp_path, "ff_cold", 1.0, 1.5)     # a one-signed spread
+    rows = datasheet.trim_table(tmp_path).splitlines()[2:]
+    assert rows[0] == "| tt | 1 MHz | 3 to 9 | -10.0 to +20.0 | -1.25 to +0.50 | 0.50 |"
+    assert rows[2] == "| ss_cold | 1 MHz | 3 to 9 | -10.0 to +20.0 | -0.50 to +2.00 | 0.50 |"
+    assert rows[5] == "| ff_cold | 250 kHz | 3 to 9 | -10.0 to +20.0 | +1.00 to +1.50 | 0.50 |"
+
+
+def test_trim_table_fails_when_a_figure_is_missing(tmp_path):
+    for corner in ("tt", "ss_cold", "ff_cold"):
+        trim_log(tmp_path, corner, -1.0, 1.0)
+    log = tmp_path / "model_trim" / "ss_cold" / "command.log"
+    log.write_text(log.read_text().replace("code_max_250k = 9\n", ""))
+    with pytest.raises(datasheet.MissingRun):
+        datasheet.trim_table(tmp_path)
+
+
+def test_write_table_replaces_only_between_its_marks(tmp_path):
+    start, end = datasheet.MARKS["supply table"]
+    page = tmp_path / "datasheet.md"
+    page.write_text(f"before\n{start}\nold\n{end}\nafter\n")
+    datasheet.write_table(page, "supply table", "new")
+    assert page.read_text() == f"before\n{start}\nnew\n{end}\nafter\n"
+
+
+def test_write_table_fails_without_its_marks(tmp_path):
+    page = tmp_path / "datasheet.md"
+    page.write_text("no marks\n")
+    with pytest.raises(datasheet.MissingRun):
+        datasheet.write_table(page, "model table", "new")
+
+
+def test_source_names_the_netlist_behind_each_row():
+    assert datasheet.source_of("trim_population", "model_trim.fc_error_pct") == "model"
+    assert datasheet.source_of("buffer_pm", "buffer_loop.pm_deg") == "schematic"
+    assert datasheet.source_of("thd", "ladder_thd.thd_db") == "extracted core"

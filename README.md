@@ -31,7 +31,7 @@ carries a quarter of the signal and no DC current.
 | `gyrator_core` | Gm1 from (n1, n2) into (cp, cn) and Gm2 from (cp, cn) into (n2, n1); drawn by `layout/gyrator_core.py` |
 | `cmfb` | common-mode loop on cp and cn, and a low-passed copy of its control for Gm2 |
 | `bias` | constant-gm beta multiplier with start-up, so that every Gm follows 1/R |
-| `buffer_core`, `buffer` | two-stage Miller amplifier in unity gain into 2 pF |
+| `buffer_core`, `buffer` | folded-cascode first stage and NMOS common-source output, Miller compensated between nodes referred to vss, in unity gain into 2 pF |
 | `ladder_filter` | the top level, wiring and wire loads only |
 
 ## Results
@@ -73,9 +73,10 @@ Figures that no row judges, from `signoff sim` runs recorded in `doc/offline_run
 
 | Figure | 1 MHz range | 250 kHz range |
 |---|---|---|
-| Output noise, 1 kHz to 1 MHz, tt | 71.3 uV (code 13) | 165.5 uV (code 12) |
-| Output noise, 1 kHz to 1 MHz, ss_hot | 90.2 uV (code 2) | 201.4 uV (code 2) |
-| Output offset (out less vcm), tt, nominal and five mismatch samples | 0.99 mV; -3.43 to +12.36 mV (sigma 6.65 mV) | not run |
+| Output noise, 1 kHz to 1 MHz, tt | see the results table | 164.6 uV (code 12) |
+| Output noise, 1 kHz to 1 MHz, ss_hot | see the results table | 199.4 uV (code 2) |
+| Output offset (out less vcm), tt, nominal and five mismatch samples | -0.06 mV; -4.43 to +12.05 mV (sigma 6.71 mV) | not run |
+| Gain from vdd to out, less that to n2, at 1 and 2 MHz (four CI corners and ff_hot_vlow) | 0.9 to 2.1 dB | not run |
 
 The noise of the 250 kHz range is about twice the main range's, because the outputs' noise current is the same while
 Gm falls by four. Each range is trimmed on its own at its own tone, and at tt the two codes fall one code apart.
@@ -113,6 +114,18 @@ The trim code is found in test by `model/trim.py`. It reads the gain at a single
 or 250 kHz in the 250 kHz range), runs a successive approximation from the MSB against the gain that the lossy ladder
 of that range has at its own cutoff, and returns the nearer of the last code and the next by predicted cutoff.
 
+## Model
+
+`model/ladder.py` is the doubly terminated ladder with its losses: Gm1 and Gm2 with their output resistance and their
+lag at the tone written as a delay, the cmfb's sense resistance across the gyrator capacitor, the capacitance that
+bridges n1 and n2, each bank at each code with the fixed load of its node, Rs and RL with the source and vcm
+resistances, and the buffer's pole. `model/noise.py` sums each block's noise density through its own transfer to out,
+`model/distortion.py` gives HD3 from each transconductor's third-order coefficient, and `model/population.py` draws
+the mismatch population around one corner's blocks and trims each part with `model/trim.py`. The block benches
+(`benches/blocks.py`, `block_noise.py`, `block_hd3.py`) measure the parameters on the transistors at the corner.
+`model_check` sets the model beside the extracted-core ladder, and `model_trim` runs the procedure over 1,000 parts;
+both run in CI. `doc/datasheet.md` gives the figures.
+
 ## Use
 
 Two commands set up everything on a fresh machine and run:
@@ -121,6 +134,9 @@ Two commands set up everything on a fresh machine and run:
 make ac      # main job: typical-corner AC of the ladder, with its plot in doc/ladder_ac_tt.png
 make test    # the tests: pytest on our own measurement code, then signoff run on each configuration in signoff/
 ```
+
+After `make test`, `make datasheet` runs the step response and the supply rejection and writes the curves and tables
+of `doc/datasheet.md` from that sign-off run.
 
 Both build a Python virtual environment in `.venv` with the packages of `requirements.txt`, and both build the
 core's layout. Runs outside CI, whose results are recorded in `doc/offline_runs.rst`, are `make headroom` (least
@@ -131,7 +147,7 @@ VDS - VDSAT in the gyrator core and cmfb, both ranges), `make linearity` (HD3 of
 
 - ngspice 45, and the SKY130 PDK under `PDK_ROOT`.
 - Python 3 with NumPy, pytest, Matplotlib and gdstk (installed by the Makefile), and the klayout module of
-  `$PYTHON_EXE` for the layout picture only.
+  `$PYTHON_EXE` for the layout picture only. Matplotlib draws the datasheet's plots (`tools/datasheet.py`).
 - `signoff`, the project's sign-off, which runs the benches at every corner and judges each figure against the
   specification's rows in `signoff/filter.limits.toml` and `signoff/gyrator_core.limits.toml`, and checks the drawn
   core's DRC, LVS and extraction. Its last line is the verdict, and only SIGNOFF PASS is signed off. Whatever is not
@@ -142,10 +158,10 @@ VDS - VDSAT in the gyrator core and cmfb, both ranges), `make linearity` (HD3 of
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block |
-| `benches/` | ngspice decks and the Python command benches (`ladder_trim`, `trim_sweep`, `ladder_thd`, `ladder_noise`); `offline.toml` for the runs outside CI |
+| `benches/` | ngspice decks and the Python command benches (`ladder_trim`, `trim_sweep`, `ladder_thd`, `ladder_noise`, `model_check`, `model_trim`, and the block benches that feed the model); `offline.toml` for the runs outside CI |
 | `layout/` | the gdstk script of the gyrator core |
-| `model/` | the small-signal ladder, the trim procedure and the measurements taken from simulations |
+| `model/` | the lossy ladder, its noise and HD3, the mismatch population, the trim procedure and the measurements taken from simulations |
 | `tools/` | gm/ID tables from ngspice sweeps (`gmid.py` and its CSV files), the bank generator and the plots |
 | `tests/` | pytest cases of our own measurement code; `tests/faults/` holds the planted faults |
-| `doc/` | design review, design failures and offline runs |
+| `doc/` | datasheet with its plots, design review, design failures and offline runs |
 | `signoff/` | the sign-off configurations of the ladder and the core, the locked limits and the pending list |
