@@ -264,3 +264,10 @@ bars. The common Gm sigma is now 1.42% and Gm1 against Gm2 0.82%. ``model_trim``
 the three corners, with -24.1 to -15.0% before trim at ss_cold and +27.6 to +43.4% at ff_cold, and the transistor
 ``ladder_trim`` at ss_cold reads +0.25% after trim (extracted core). The trim window was not recentred: code 0 is
 within 2.3 points of the lowest part at ss_cold and code 31 within 4.6 points of the highest at ff_cold.
+
+The larger bias core moved the drift over temperature. In the CI run of this revision the cutoff after trim at ss_hot
+reads -3.66% in the 1 MHz range and -5.40% in the 250 kHz range (``ladder_trim`` and ``ladder_trim_250k``, extracted
+core), where the revision before held every corner within -2.97% and -4.69%, and at ff_hot_vlow the 250 kHz range
+fell from -8.11 to -10.16% (``doc/offline_runs.rst``). A copy with the old bias cell and the new buffer reads -2.42%
+and -4.06% at ss_hot, so the bias core's Gm R falls about 1.2 points further at 125 C than before. Both rows keep their 12%, and the 1 MHz range keeps the 6% of the
+stretch row.

@@ -110,3 +110,16 @@ def test_source_names_the_netlist_behind_each_row():
     assert datasheet.source_of("trim_population", "model_trim.fc_error_pct") == "model"
     assert datasheet.source_of("buffer_pm", "buffer_loop.pm_deg") == "schematic"
     assert datasheet.source_of("thd", "ladder_thd.thd_db") == "extracted core"
+
+
+def test_limits_give_each_kind_of_bound(tmp_path):
+    path = tmp_path / "filter.limits.toml"
+    path.write_text('kind = "models"\n\n[[spec]]\nname = "window"\nfigure = "a.b"\nmin = -12.0\nmax = 12.0\n'
+                    'about = "Window"\n\n[[spec]]\nname = "ceiling"\nfigure = "a.c"\nmax = 0.5\n\n'
+                    '[[spec]]\nname = "floor"\nfigure = "a.d"\nmin = 55.0\n\n'
+                    '[[spec]]\nname = "told"\nfigure = "a.e"\nstretch = true\n')
+    table = datasheet.limits(path)
+    assert table["window"] == ("Window", "-12 to 12", False)
+    assert table["ceiling"] == ("ceiling", "at most 0.5", False)
+    assert table["floor"] == ("floor", "at least 55", False)
+    assert table["told"] == ("told", "reported", True)

@@ -95,7 +95,7 @@ def cutoff_against_code(run, out):
 def noise_spectrum(run, out):
     figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
     for corner in ["tt", "ss_hot"]:
-        freq, density = columns(run / "ladder_noise" / corner / "noise.txt", 1)
+        freq, density = columns(run / "model_check" / corner / "noise.txt", 1)     # its ladder_noise at code 11
         line, = axis.loglog(freq, density * 1e9, label=f"{corner}, extracted core")
         model_freq, model_density = plain(run / "model_check" / corner / "model_noise.txt", 2)
         axis.loglog(model_freq, model_density * 1e9, "--", color=line.get_color(), label=f"{corner}, model")
@@ -168,8 +168,13 @@ def limits(limits_file):
         low = re.search(r"^min\s*=\s*(\S+)", block, re.M)
         high = re.search(r"^max\s*=\s*(\S+)", block, re.M)
         stretch = re.search(r"^stretch\s*=\s*true", block, re.M) is not None
-        bound = " to ".join(filter(None, [f"min {low.group(1)}" if low else "", f"max {high.group(1)}" if high else ""]))
-        table[name] = (about.group(1) if about else name, bound or "none", stretch)
+        if low and high:
+            bound = f"{float(low.group(1)):g} to {float(high.group(1)):g}"
+        elif low or high:
+            bound = f"at least {float(low.group(1)):g}" if low else f"at most {float(high.group(1)):g}"
+        else:
+            bound = "reported"
+        table[name] = (about.group(1) if about else name, bound, stretch)
     return table
 
 
@@ -195,7 +200,7 @@ def electrical_table(spec, limits_file):
         typical_text = f"{typical[0]:.4g}" if len(typical) == 1 else ("" if not typical else
                                                                       f"{min(typical):.4g} to {max(typical):.4g}")
         lines.append(f"| {about} | {min(values):.4g} | {typical_text} | {max(values):.4g} | {unit} | "
-                     f"{bound}{' (stretch)' if stretch else ''} | {source_of(name, figures.get(name, ''))} |")
+                     f"{bound}{' (stretch)' if stretch and bound != 'reported' else ''} | {source_of(name, figures.get(name, ''))} |")
     return "\n".join(lines)
 
 

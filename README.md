@@ -40,34 +40,41 @@ Figures from `signoff run signoff/filter.toml` and `signoff run signoff/gyrator_
 on this revision. The ladder rows simulate the gyrator core extracted from its layout (capacitance only) with the
 other blocks from their schematics; signoff labels such rows "met on the schematic" because those blocks are not
 drawn. Each row is the worst over the corners tt, ss_cold, ss_hot and ff_cold, or over five mismatch samples at tt
-where the row says so.
+where the row says so. The rows of the trim population take tt, ss_cold and ff_cold at 27 C and 1.80 V, as the trim
+procedure does.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Cutoff after trim, error from 1.00 MHz | within 12% | -2.97% | ss_cold |
-| Cutoff after trim, five mismatch samples | within 12% | -0.74% | tt |
-| Cutoff after trim, stretch | within 6% | -2.97% (met) | ss_cold |
-| Cutoff before trim, at code 11 (reported) | none | -22.1% to +40.5% | ss_cold, ff_cold |
-| Passband peaking after trim | at most 0.5 dB | 0.016 dB | ff_cold |
+| Cutoff after trim, error from 1.00 MHz | within 12% | -3.66% | ss_hot |
+| Cutoff after trim, five mismatch samples | within 12% | +0.66% | tt |
+| Cutoff after trim, stretch | within 6% | -3.66% (met) | ss_hot |
+| Cutoff before trim, at code 11 (reported) | none | -22.8% to +41.7% | ss_hot, ff_cold |
+| Passband peaking after trim | at most 0.5 dB | 0.017 dB | ff_cold |
 | Trim span up from code 11 | at least 30% | 31.8% | ss_cold |
 | Trim span down from code 11 | at least 30% | 30.4% | ss_cold |
-| Largest trim step | at most 3% | 2.85% | ff_cold |
-| THD, 200 kHz, 100 mV peak | at most -40 dBc | -58.3 dBc | ss_cold |
-| Output noise, 1 kHz to 1 MHz | at most 100 uV | 90.2 uV | ss_hot (71.3 uV at tt) |
-| Supply current | at most 400 uA | 221 uA | tt |
-| Buffer phase margin into 2 pF | at least 55 deg | 70.4 deg | ff_cold |
-| Common-mode loop phase margin | at least 45 deg | 84.3 deg | ss_cold |
-| Bias settling after a 1 us ramp | at most 20 us | 1.24 us | ss_hot |
+| Largest trim step | at most 3% | 2.84% | ss_hot |
+| THD, 200 kHz, 100 mV peak | at most -40 dBc | -59.5 dBc | ss_cold |
+| Output noise, 1 kHz to 1 MHz | at most 100 uV | 90.0 uV | ss_hot (71.1 uV at tt) |
+| Supply current | at most 400 uA | 243 uA | tt |
+| Buffer phase margin into 2 pF | at least 55 deg | 70.8 deg | ff_cold |
+| Common-mode loop phase margin | at least 45 deg | 84.4 deg | ff_cold |
+| Bias settling after a 1 us ramp | at most 20 us | 2.61 us | ss_hot |
 | Shape against Butterworth, 10 kHz to 2 MHz | at most 1 dB | 0.31 dB | tt |
-| 6 MHz rejection from a supply ramp | at least 30 dB | 41.4 dB | ff_cold |
-| 250 kHz range: cutoff after trim, error from 250 kHz | within 12% | -4.69% | ss_cold |
-| 250 kHz range: peaking after trim | at most 0.5 dB | 0.039 dB | ss_hot |
+| 6 MHz rejection from a supply ramp | at least 30 dB | 41.2 dB | ff_cold |
+| Model cutoff against the extracted core, codes 0, 11 and 31 (model) | within 3% | -0.66% to +0.66% | ff_cold, ss_hot |
+| Cutoff after the trim procedure, 1,000 model parts at 27 C (model) | within 3% | -1.56% to +1.33% | ss_cold |
+| Cutoff before trim, 1,000 model parts at 27 C (model, reported) | none | -24.1% to +43.4% | ss_cold, ff_cold |
+| 250 kHz range: cutoff after trim, error from 250 kHz | within 12% | -5.40% | ss_hot |
+| 250 kHz range: peaking after trim | at most 0.5 dB | 0.037 dB | ss_hot |
 | 250 kHz range: shape against Butterworth, 2.5 kHz to 500 kHz | at most 1 dB | 0.28 dB | tt |
-| Floating inductor's series loss at 1 MHz (100/Q), drawn core | within 5% | -1.9% to +1.0% | ff_cold, ss_hot |
+| Floating inductor's series loss at 1 MHz (100/Q), drawn core | within 5% | -1.85% to +0.76% | ff_cold, ss_hot |
 
-`signoff/gyrator_core.toml` ends SIGNOFF PASS: zero DRC errors in Magic's and KLayout's decks, an LVS match, and the
-inductor row at every corner. `signoff/filter.toml` ends SIGNOFF OPEN: every transistor row is met, and the two model
-rows wait for the model. `signoff/pending` lists these with the parts not built yet and the design's own open cases.
+`signoff/gyrator_core.toml` and `signoff/filter.toml` both end SIGNOFF PASS: zero DRC errors in Magic's and KLayout's
+decks, an LVS match and the inductor row at every corner for the core, and every row of the ladder, the model rows
+included, with the three planted faults caught (the bias start-up branch left open, the banks' MSB drawn with half
+its units, and a swapped gate in the core's layout). `signoff/pending` still lists the design's own open cases,
+which no row of the specification judges. The model rows come from `model/` on block parameters measured at each
+corner (`model_check`, `model_trim`), and `doc/datasheet.md` sets out the figures of this run with their sources.
 
 Figures that no row judges, from `signoff sim` runs recorded in `doc/offline_runs.rst` (extracted core):
 
