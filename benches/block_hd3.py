@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from benches import runner  # noqa: E402
+from benches import blocks, runner  # noqa: E402
 from model.distortion import Coefficients, Cubic  # noqa: E402
 
 FREQUENCY = 200e3
@@ -35,14 +35,7 @@ V{inn} {inn} {inn}_x 0
 {held}
 
 * CORE
-Xcore n1 n2 cp cn cmc cmr ib_gm1 ib_gm2 range vdd 0 gyrator_core
-Bcmc cmc_set 0 V = 0.6 + 1e6*(i(Vcp) + i(Vcn))
-Rcmc cmc_set cmc 1G
-Ccmc cmc 0 1
-Bcmr cmr_set 0 V = 0.6 + 1e6*(i(Vn1) + i(Vn2))
-Rcmr cmr_set cmr 1G
-Ccmr cmr 0 1
-
+""" + blocks.CORE_HELD + """
 .control
 set num_threads=1
 save v(drive) i(V{outp}) i(V{outn})

@@ -21,6 +21,16 @@ Xbias vdd 0 ib_gm1 ib_gm2 ib_cmfb ib_buf bias
 Vrange range 0 {vdd*range_pin}
 """
 
+# core, output common modes held by slow bench loops
+CORE_HELD = """Xcore n1 n2 cp cn cmc cmr ib_gm1 ib_gm2 range vdd 0 gyrator_core
+Bcmc cmc_set 0 V = 0.6 + 1e6*(i(Vcp) + i(Vcn))
+Rcmc cmc_set cmc 1G
+Ccmc cmc 0 1
+Bcmr cmr_set 0 V = 0.6 + 1e6*(i(Vn1) + i(Vn2))
+Rcmr cmr_set cmr 1G
+Ccmr cmr 0 1
+"""
+
 # Every core node is held at vcm and one pair at a time is driven differentially. The output
 # common mode of each transconductor is held by a slow bench loop that nulls the summed
 # output current, so the control inputs carry no signal.
@@ -30,14 +40,7 @@ Vn1 n1 vcm dc 0 ac 0
 Vn2 n2 vcm dc 0 ac 0
 Vcp cp vcm dc 0 ac 0
 Vcn cn vcm dc 0 ac 0
-Xcore n1 n2 cp cn cmc cmr ib_gm1 ib_gm2 range vdd 0 gyrator_core
-Bcmc cmc_set 0 V = 0.6 + 1e6*(i(Vcp) + i(Vcn))
-Rcmc cmc_set cmc 1G
-Ccmc cmc 0 1
-Bcmr cmr_set 0 V = 0.6 + 1e6*(i(Vn1) + i(Vn2))
-Rcmr cmr_set cmr 1G
-Ccmr cmr 0 1
-.control
+""" + CORE_HELD + """.control
 set num_threads=1
 
 * GM1, DRIVEN FROM N1 AND N2
