@@ -96,8 +96,9 @@ Bias and buffer
 - The buffer's mirror load reached -70 mV of margin at ff, 1.62 V, 125 C. The mirror source resistors were shortened
   and the output device changed from W = 40, L = 0.5 um to W = 30, L = 1 um. This dropped the phase margin to 61
   degrees at ff_cold, and Rz went from 6.9 to 9.9 kOhm for 70.6 degrees.
-- With the start-up branch left open, junction leakage alone starts the bias at ss_hot after 13.5 us, which is under
-  the 20 us limit. The planted fault is therefore caught at tt, ss_cold and ff_cold only.
+- With the start-up branch left open, junction leakage alone started the bias at ss_hot after 13.5 us, which is under
+  the 20 us limit, so the planted fault was caught at tt, ss_cold and ff_cold only. With the larger bias core of the
+  matching fix below the loop stays at 3.2 nA at ss_hot, and the fault is caught at all four corners.
 - The buffer let the supply through: ``supply_rejection`` (extracted core, default code) read -25 dB from vdd to out
   at 1 MHz and -19.5 dB at 2 MHz at tt, where n2, the node it follows, read -51 and -48 dB. The output device was a
   PMOS common source from vdd, and the Miller capacitor tied its gate to out, so above the loop's dominant pole the
@@ -217,8 +218,9 @@ Bias start-up with its real loads
 ``bias_startup`` now loads each output with a copy of its consumer's input branch: the degenerated diode, both tails
 and the cascode bias branch of each transconductor, the diode, tail and fixed sink of the cmfb, and the diode with the
 eleven tail and sink units of the buffer. The tail and sink drains go to the supply. With the start-up branch open
-(``tests/faults/bias_no_startup.patch`` on a copy) no settling time is printed at tt, ss_cold and ff_cold, and
-leakage starts the loop at ss_hot after 15.6 us.
+(``tests/faults/bias_no_startup.patch`` on a copy) no settling time was printed at tt, ss_cold and ff_cold, and
+leakage started the loop at ss_hot after 15.6 us. On the larger bias core of "Trim over the model's population" no
+settling time is printed at any of the four corners.
 
 250 kHz range
 -------------
@@ -269,5 +271,8 @@ The larger bias core moved the drift over temperature. In the CI run of this rev
 reads -3.66% in the 1 MHz range and -5.40% in the 250 kHz range (``ladder_trim`` and ``ladder_trim_250k``, extracted
 core), where the revision before held every corner within -2.97% and -4.69%, and at ff_hot_vlow the 250 kHz range
 fell from -8.11 to -10.16% (``doc/offline_runs.rst``). A copy with the old bias cell and the new buffer reads -2.42%
-and -4.06% at ss_hot, so the bias core's Gm R falls about 1.2 points further at 125 C than before. Both rows keep their 12%, and the 1 MHz range keeps the 6% of the
+and -4.06% at ss_hot, so the change comes from the bias. At the ss process Gm R of the new core moves by -1.7% at
+-40 C and +1.7% at 125 C from 27 C, where the old core moved by -3.6% and +3.3% (``gm_temp``, schematic, both cells
+run on this revision). The larger rise of the old core made up more of the terminations' own drift when hot, while
+the smaller fall helps when cold: ``ladder_trim`` at ss_cold now reads +0.25%, against -2.97% before. Both rows keep their 12%, and the 1 MHz range keeps the 6% of the
 stretch row.
