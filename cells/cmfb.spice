@@ -31,7 +31,7 @@ Xp2 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=17 l=2 ad=4.93 as=4.93 pd=34.58 
 * and the loop gain is high for the current spent in the cmc devices.
 Xp3 cmc d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=17 l=2 ad=4.93 as=4.93 pd=34.58 ps=34.58
 Xfix cmc ibias vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=4 ad=2.78 as=2.78 pd=19.78 ps=19.78  $ 4.8 uA
-Xnd cmc cmc snd vss sky130_fd_pr__nfet_01v8 w=1.125 l=4 ad=0.33 as=0.33 pd=2.83 ps=2.83   $ a copy of one cmc device of the transconductor
+Xnd cmc cmc snd vss sky130_fd_pr__nfet_01v8 w=2.39 l=8.5 ad=0.69 as=0.69 pd=5.36 ps=5.36   $ a copy of one cmc device of the transconductor
 
 Xrnd snd vss vss sky130_fd_pr__res_high_po_0p35 l=400   $ with its degeneration
 

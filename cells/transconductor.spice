@@ -91,7 +91,7 @@ Xk7 d7 vbnc n7 vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps
 Xd7 n7 d7 sd7 vss sky130_fd_pr__nfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58          $ tt_27 L=4 gm/ID 12.8: 0.62 uA/um at 5.6 uA
 Xkn outn vbnc xn vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xsn xn d7 ssn vss sky130_fd_pr__nfet_01v8 w=8.4 l=4 ad=2.44 as=2.44 pd=17.38 ps=17.38        $ 0.93 of the PMOS current
-Xcn xn cmc scn vss sky130_fd_pr__nfet_01v8 w=1.125 l=4 ad=0.33 as=0.33 pd=2.83 ps=2.83       $ tt_27 L=4 gm/ID 17: 0.29 uA/um, the remaining 0.375 uA
+Xcn xn cmc scn vss sky130_fd_pr__nfet_01v8 w=2.39 l=8.5 ad=0.69 as=0.69 pd=5.36 ps=5.36       $ the remaining 0.375 uA at 0.16 uA/um, L=8.5 for 20 um2 of gate against flicker noise
 
 * NMOS OUTPUTS, FROM B INTO OUTP
 Xr9a vdd r9_1 vss sky130_fd_pr__res_high_po_1p41 l=28.76
@@ -103,7 +103,7 @@ Xk9 d9 vbnc n9 vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps
 Xd9 n9 d9 sd9 vss sky130_fd_pr__nfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
 Xkp outp vbnc xp vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xsp xp d9 ssp vss sky130_fd_pr__nfet_01v8 w=8.4 l=4 ad=2.44 as=2.44 pd=17.38 ps=17.38
-Xcp xp cmc scp vss sky130_fd_pr__nfet_01v8 w=1.125 l=4 ad=0.33 as=0.33 pd=2.83 ps=2.83
+Xcp xp cmc scp vss sky130_fd_pr__nfet_01v8 w=2.39 l=8.5 ad=0.69 as=0.69 pd=5.36 ps=5.36
 
 * NMOS SOURCE DEGENERATION
 * Every NMOS mirror device drops 0.15 V in its source resistor, which cuts its thermal and

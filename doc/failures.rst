@@ -73,8 +73,11 @@ negative peak. The pair was then rebuilt around that:
    ss_hot. The least margin is 52.9 mV at ss_cold and 50.6 mV at ss_hot, and the noise is 71 uV at tt and 89.5 uV at
    ss_hot (``ladder_noise``, schematic). The phase-lead capacitor across Rdeg was retrimmed to 0.73 pF.
 
-The common-mode devices carry 0.375 uA each at 4.5 um^2 of gate, under the 20 um^2 asked for flicker noise; the
-breakdown does not show them among the larger parts.
+The common-mode devices carried 0.375 uA each at 4.5 um^2 of gate, under the 20 um^2 asked for flicker noise, though
+the breakdown did not show them among the larger parts. They and the cmfb's replica are now W = 2.39, L = 8.5 um
+(20.3 um^2) at the same W/L. The larger gates put about 0.25 pF more on cmc, and the common-mode loop's phase margin
+fell from 84.4 to 80.4 degrees at worst. The first layout with the new sizes grew the core by 17.6%, so the NMOS
+cascodes moved from the input-pair row into the mirror row, for a core of 37,089 um^2 against 35,381 before.
 
 Bias and buffer
 ---------------

@@ -40,14 +40,14 @@ MOS = {  # name: type, drain, gate, source, W, L, islands, fingers per island
     "Xd7": ("n", "n7", "d7", "sd7", 9, 4, 2, 1),
     "Xkn": ("n", "outn", "vbnc", "xn", 6, 0.5, 2, 1),
     "Xsn": ("n", "xn", "d7", "ssn", 8.4, 4, 2, 1),
-    "Xcn": ("n", "xn", "cmc", "scn", 1.125, 4, 1, 1),
+    "Xcn": ("n", "xn", "cmc", "scn", 2.39, 8.5, 1, 1),
     "Xm9": ("plvt", "p9", "gb", "e9", 20.25, 1, 1, 3),
     "Xc9": ("plvt", "d9", "vbpc", "p9", 13.5, 1, 1, 2),
     "Xk9": ("n", "d9", "vbnc", "n9", 6, 0.5, 2, 1),
     "Xd9": ("n", "n9", "d9", "sd9", 9, 4, 2, 1),
     "Xkp": ("n", "outp", "vbnc", "xp", 6, 0.5, 2, 1),
     "Xsp": ("n", "xp", "d9", "ssp", 8.4, 4, 2, 1),
-    "Xcp": ("n", "xp", "cmc", "scp", 1.125, 4, 1, 1),
+    "Xcp": ("n", "xp", "cmc", "scp", 2.39, 8.5, 1, 1),
     "Xbn": ("plvt", "vbnc", "m", "ebn", 18, 1, 1, 3),
     "Xbnt": ("n", "vbnc", "vbnc", "z", 5.4, 0.5, 2, 1),
     "Xbpd": ("plvt", "vbpc", "vbpc", "ebp", 5, 4, 1, 1),
@@ -93,7 +93,8 @@ PORTS = ["inp", "vss", "inn", "range", "outp", "vdd", "outn", "cmc", "ibias"]
 # PLACEMENT
 # Rows from the top. A device name stands for one of its islands (a resistor for all its
 # bars), "~name" for a shorted dummy of its size, "|" for the gap between threshold types
-# and "||" for the start of a group in its own tap ring.
+# and "||" for the start of a group in its own tap ring. The NMOS cascodes share the row of
+# the mirrors they stack on, which evens out the row lengths.
 ROWS = [
     ("res", ["Xr6", "Xr7", "Xr4", "Xrbn", "Xr5", "Xr9", "Xr8", "Xrd7", "Xrsn", "Xrsp", "Xrd9", "Xrbp"]),
     ("p", ["~Xm6", "Xm6", "Xm7", "Xm4", "Xm5", "Xbn", "Xm5", "Xm4", "Xm9", "Xm8", "~Xm8"]),
@@ -102,10 +103,11 @@ ROWS = [
     ("res", ["Xrf1a", "Xrf2a", "Xrf2b", "Xrf1b", "Xrf1c", "Xrf2c", "Xrf2d", "Xrf1d",
              "Xrdeg", "Xrt1", "Xrt2", "Xrnb", "Xrsbp", "Xbnb", "Xrcn", "Xrcp"]),
     ("n", ["~Xm1", "Xm1", "Xm2", "Xm2", "Xm1", "~Xm1", "||",
-           "~Xk7", "Xk7", "Xkn", "Xk9", "Xkp", "Xbnt", "Xbnt", "Xkp", "Xk9", "Xkn", "Xk7", "~Xk7", "||",
            "Xsan", "Xstan", "Xsbn", "Xstbn", "|", "Xinv1n", "Xinv2n", "||", "~Xcn", "Xcn", "Xcp", "~Xcn"]),
     ("n", ["~Xt1", "Xnb", "Xt1", "Xt2", "Xt2", "Xt1", "Xbp", "~Xt1"]),
-    ("n", ["~Xd7", "Xd7", "Xsn", "Xsn", "Xd7", "~Xd7", "||", "~Xd9", "Xd9", "Xsp", "Xsp", "Xd9", "~Xd9"]),
+    ("n", ["~Xd7", "Xd7", "Xsn", "Xsn", "Xd7", "~Xd7", "||",
+           "~Xk7", "Xk7", "Xkn", "Xk9", "Xkp", "Xbnt", "Xbnt", "Xkp", "Xk9", "Xkn", "Xk7", "~Xk7", "||",
+           "~Xd9", "Xd9", "Xsp", "Xsp", "Xd9", "~Xd9"]),
 ]
 MIM_ROW = 0  # the capacitor sits over the bars of this row, at its left end
 

@@ -97,8 +97,8 @@ shape error of 0.31 dB.
 
 ![Gyrator core](doc/gyrator_core_layout.png)
 
-The gyrator core measures 191 um by 185 um (35,381 um^2, `gyrator_core.area_um2`) and carries 2.58 pF of wiring
-capacitance in all (`gyrator_core.wiring_fF`, 2585 fF, from Magic's extraction through signoff's pex). Gm1 and Gm2 are
+The gyrator core measures 204 um by 182 um (37,089 um^2, `gyrator_core.area_um2`) and carries 2.57 pF of wiring
+capacitance in all (`gyrator_core.wiring_fF`, 2573 fF, from Magic's extraction through signoff's pex). Gm1 and Gm2 are
 one transconductor cell placed twice and mirrored about the core's axis. Every finger or stack is its own diffusion
 island, the input pairs and their split tails are interdigitated with shorted dummies at the ends, the Rf sections
 with their quarter taps stand in common centroid in one row of straight bars, and each group sits in its own tap ring.

@@ -125,7 +125,7 @@ Gain from vdd to out and to n2 at the four sign-off corners (`supply_rejection`,
 
 ![Gyrator core layout](gyrator_core_layout.png)
 
-The drawn gyrator core, 191 um by 185 um (`layout/gyrator_core.py`, rendered by `tools/plot_layout.py`).
+The drawn gyrator core, 204 um by 182 um (`layout/gyrator_core.py`, rendered by `tools/plot_layout.py`).
 
 ## Provenance
 
