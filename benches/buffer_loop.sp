@@ -1,5 +1,7 @@
 Buffer loop gain into 2 pF
 
+.param cload=2p
+
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -12,7 +14,7 @@ Xload_cmfb load_cmfb load_cmfb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 a
 * BUFFER FROM THE n2 SOURCE IMPEDANCE
 Rsource vcm inp 20k
 Xdut inp inn out ib_buf vdd vss buffer_core
-Cload out vss 2p
+Cload out vss {cload}
 
 * Series voltage injection between out and inn. The gate at inn is a far
 * higher impedance than out across the band, so the loop gain is -v(out)/v(inn).

@@ -25,7 +25,19 @@ def ladder_tran():
     print(f"reject_db = {measure.tone_ratio_db(time, out, 200e3, 6e6, periods=3):.2f}")
 
 
-FIGURES = {"ladder_ac": ladder_ac, "ladder_ac_250k": ladder_ac_250k, "ladder_tran": ladder_tran}
+KICK_TIME = 2e-6        # the sampling switch closes
+
+
+def buffer_kick():
+    time, out = runner.table("buffer_kick.txt", 1)
+    settle, _, above, below = measure.settling(time, out, start=KICK_TIME, band=1e-3, final_window=0.2e-6)
+    print(f"settle_ns = {settle * 1e9:.2f}")
+    print(f"overshoot_mv = {above * 1e3:.2f}")
+    print(f"undershoot_mv = {-below * 1e3:.2f}")
+
+
+FIGURES = {"buffer_kick": buffer_kick, "ladder_ac": ladder_ac, "ladder_ac_250k": ladder_ac_250k,
+           "ladder_tran": ladder_tran}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in FIGURES:

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed twice before the circuits were drawn up, by reading the specification and the plan and working
 cases through them by hand. The first review gave the twelve findings below, the second added three more (13 to 15).
 A third review, of the 250 kHz range and the drawn core, gave findings 16 to 19, and the first run of the range gave
-finding 20.
+finding 20. A fourth review, of the folded-cascode buffer and the larger bias core, gave findings 21 to
+24.
 Every fix is in the cells and benches of this repository. The last column names the test or run that covers the
 case, and what it showed on the schematic is in ``doc/failures.rst`` and in the results table of the README.
 
@@ -140,3 +141,29 @@ case, and what it showed on the schematic is in ``doc/failures.rst`` and in the 
      - Each switch shorts the section at the driven end of its resistor (in for Rs, vcm for RL), so the source and
        the reference take that capacitance and n1 and n2 stay alike.
      - ``ladder_ac`` at tt (0.33 dB); ``ladder_thd`` at every corner with the switches in the signal path
+   * - 21
+     - The buffer's input noise is 25.7 nV/rtHz at ss_hot and 100 kHz, over the 25 nV/rtHz budget, with the input pair
+       73% of the noise power.
+     - low
+     - A 25 uA tail and a W = 60 um pair: 23.2 nV/rtHz at ss_hot.
+     - ``buffer_noise`` (offline); ``ladder_noise`` at tt and ss_hot
+   * - 22
+     - A 2 pF sampling capacitor reset to 0 V and switched onto out through 200 Ohm steers the whole tail into one fold
+       source of 15 uA, which cuts its cascode off. out overshoots by 151 mV and settles to 1 mV in 217 ns at ss_cold.
+     - low
+     - Each fold source carries 30 uA against the 25 uA tail, the output stage 80 uA, and Rz sits near the output
+       pole: 66, 82 and 63 ns at tt, ss_cold and ff_cold.
+     - ``buffer_kick`` (offline, and in ``make datasheet``)
+   * - 23
+     - Into 4 pF at ff, 1.62 V, 125 C with low passives the buffer has 54.1 degrees of phase margin, so the ADC side
+       cannot add more than about 1.5 pF.
+     - low
+     - No change. The datasheet rates the buffer for 2 pF, and states that the margin holds 55 degrees up to 3 pF
+       and is 52 degrees at 3.5 pF at ff_cold after the rework of finding 22.
+     - ``buffer_loop`` into 2 pF at every corner, and with ``--at cload=3p,3.5p`` outside CI
+   * - 24
+     - The planted start-up fault still carried the old bias lines as context, and its header said that leakage
+       starts the loop at ss_hot. With the larger bias core the loop stays at 3.2 nA there.
+     - low
+     - The patch was remade against the present cell, and its header and the failure notes corrected.
+     - the faults check of ``signoff run signoff/filter.toml``

@@ -111,6 +111,19 @@ Bias and buffer
   sources are low-passed by 100 kOhm against their own 2 pF. out now reads 1.0 to 1.5 dB above n2 at 1 MHz and 0.9
   to 2.1 dB above at 2 MHz at tt, ss_cold, ss_hot, ff_cold and ff_hot_vlow (``supply_rejection`` in
   ``benches/offline.toml``), and ``buffer_pm`` is 70.8 to 84.3 degrees at the four sign-off corners (schematic).
+- A review of that buffer found its input noise at 25.7 nV/rtHz at ss_hot and 100 kHz (``buffer_noise``), over the
+  25 nV/rtHz budget, and a slow recovery from a sampling kick. ``buffer_kick`` (``benches/offline.toml``) resets a
+  2 pF capacitor to 0 V and switches it onto out through a 200 Ohm transmission gate. out took 142, 199 and 135 ns to
+  settle to 1 mV at tt, ss_cold and ff_cold. The folds carried 15 uA against a 20 uA tail, so a fully steered pair cut
+  one cascode off and pulled first below ground. The tail went to 25 uA with a W = 60 um pair, each fold to 30 uA so
+  that it always exceeds the tail, and the mirror to L = 2 um, where L = 4 um left a slow doublet. After a kick the
+  Miller capacitor draws the whole tail from out, so only the output source current less the tail lifts out. With 50
+  and 60 uA in the output stage the ss_cold kick took 115 to 170 ns, and 70 uA met 100 ns only at isolated Cc and Rz
+  values (a kick deck with an ideal switch, outside the repository). At 80 uA, Cc 1.6 pF and Rz 3.2 kOhm the kick from
+  0 V settles in 66, 82 and 63 ns (``buffer_kick``), the input noise is 23.2 nV/rtHz at ss_hot, ``buffer_pm`` is 62.4
+  to 74.2 degrees and out stays within 1 dB of n2 at 1 and 2 MHz. The filter then draws 318 uA at tt, against 243 uA
+  before. The margin holds 55 degrees up to 3 pF and is 52 degrees at 3.5 pF at ff_cold, so the buffer is rated for
+  the 2 pF load.
 
 Trim banks and terminations
 ---------------------------
@@ -220,7 +233,7 @@ Bias start-up with its real loads
 
 ``bias_startup`` now loads each output with a copy of its consumer's input branch: the degenerated diode, both tails
 and the cascode bias branch of each transconductor, the diode, tail and fixed sink of the cmfb, and the diode with the
-eleven tail and sink units of the buffer. The tail and sink drains go to the supply. With the start-up branch open
+seven tail and sink units of the buffer. The tail and sink drains go to the supply. With the start-up branch open
 (``tests/faults/bias_no_startup.patch`` on a copy) no settling time was printed at tt, ss_cold and ff_cold, and
 leakage started the loop at ss_hot after 15.6 us. On the larger bias core of "Trim over the model's population" no
 settling time is printed at any of the four corners.

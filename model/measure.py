@@ -113,3 +113,22 @@ def integrated_noise(freq, density, low=1e3, high=1e6):
     power = density[band] ** 2
     return float(np.sqrt(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(freq[band]))))
 
+
+def settling(time, value, start, band, final_window):
+    """Time from start to the last point outside final +/- band, with final the mean of the last final_window.
+
+    Returns that time, the final value, and the largest excursions above and below the final value after start.
+    """
+    time, value = _checked(time, value)
+    if not time[0] <= start < time[-1] - final_window:
+        raise ValueError("start must lie in the waveform, ahead of the final window")
+    if band <= 0:
+        raise ValueError("the band must be positive")
+    final = float(np.mean(value[time >= time[-1] - final_window]))
+    after = time >= start
+    outside = np.nonzero(after & (np.abs(value - final) > band))[0]
+    if outside.size and time[outside[-1]] >= time[-1] - final_window:
+        raise ValueError("the waveform has not settled within the band by the final window")
+    settle = float(time[outside[-1]] - start) if outside.size else 0.0
+    return settle, final, float(np.max(value[after]) - final), float(np.min(value[after]) - final)
+

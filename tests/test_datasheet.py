@@ -123,3 +123,28 @@ def test_limits_give_each_kind_of_bound(tmp_path):
     assert table["ceiling"] == ("ceiling", "at most 0.5", False)
     assert table["floor"] == ("floor", "at least 55", False)
     assert table["told"] == ("told", "reported", True)
+
+
+def write_kick(folder, corner, preset, settle, overshoot, undershoot):
+    path = folder / "buffer_kick" / "spec" / "buffer_kick" / f"{corner}_preset_{preset}"
+    path.mkdir(parents=True)
+    (path / "post.log").write_text(f"settle_ns = {settle}\novershoot_mv = {overshoot}\nundershoot_mv = {undershoot}\n")
+
+
+def test_kick_table_takes_the_excursion_away_from_each_reset_level(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "CORNERS", ["ss_cold"])
+    write_kick(tmp_path, "ss_cold", "0.0", 82.4, 167.1, 733.3)
+    write_kick(tmp_path, "ss_cold", "0.8", 8.0, 1.8, 5.3)
+    write_kick(tmp_path, "ss_cold", "1.62", 47.9, 493.7, 23.7)
+    assert datasheet.kick_table(tmp_path).splitlines()[2] == "| ss_cold | 82 / 167 | 8 / 2 | 48 / 24 |"
+
+
+def test_kick_table_fails_without_a_settling_time(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "CORNERS", ["tt"])
+    write_kick(tmp_path, "tt", "0.0", 66.3, 134.3, 724.8)
+    write_kick(tmp_path, "tt", "0.8", 24.6, 14.5, 67.3)
+    path = tmp_path / "buffer_kick" / "spec" / "buffer_kick" / "tt_preset_1.62"
+    path.mkdir(parents=True)
+    (path / "post.log").write_text("overshoot_mv = 503.9\n")
+    with pytest.raises(datasheet.MissingRun):
+        datasheet.kick_table(tmp_path)

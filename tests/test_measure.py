@@ -144,3 +144,64 @@ def test_noise_band_is_required():
     freq = np.logspace(3, 5, 201)
     with pytest.raises(ValueError):
         measure.integrated_noise(freq, np.full(freq.size, 10e-9))
+
+
+# SETTLING
+
+def kick(tau=10e-9, step=-0.1, start=2e-6, stop=4e-6, dt=0.2e-9):
+    """A step of size step at start that decays as exp(-t/tau) back to 0.9 V."""
+    time = np.arange(1.5e-6, stop, dt)
+    after = np.clip(time - start, 0, None)
+    shape = np.exp(-after / tau)
+    return time, 0.9 + np.where(time >= start, step * shape, 0.0)
+
+
+def test_settling_of_an_exponential():
+    # |0.1 exp(-t/tau)| falls to 1 mV at tau ln(100)
+    time, value = kick(tau=10e-9, step=-0.1)
+    settle, final, above, below = measure.settling(time, value, start=2e-6, band=1e-3, final_window=0.2e-6)
+    assert settle == pytest.approx(10e-9 * math.log(100), abs=0.3e-9)
+    assert final == pytest.approx(0.9, abs=1e-9)
+    assert below == pytest.approx(-0.1, abs=1e-6)
+    assert above == pytest.approx(0.0, abs=1e-9)
+
+
+def test_settling_keeps_the_sign_of_each_excursion():
+    time, value = kick(tau=10e-9, step=+0.05)
+    _, _, above, below = measure.settling(time, value, start=2e-6, band=1e-3, final_window=0.2e-6)
+    assert above == pytest.approx(0.05, abs=1e-6)
+    assert below == pytest.approx(0.0, abs=1e-9)
+
+
+def test_settling_waits_for_the_last_excursion():
+    # a 2 mV bump from 500 to 510 ns after the kick leaves the band again after the first entry
+    time, value = kick(tau=10e-9, step=-0.1)
+    value[(time >= 2.5e-6) & (time < 2.51e-6)] += 0.002
+    settle, _, above, _ = measure.settling(time, value, start=2e-6, band=1e-3, final_window=0.2e-6)
+    assert settle == pytest.approx(510e-9, abs=0.3e-9)
+    assert above == pytest.approx(0.002, abs=1e-6)
+
+
+def test_settling_of_a_waveform_already_inside_the_band_is_zero():
+    time, value = kick(step=0.0005)
+    assert measure.settling(time, value, start=2e-6, band=1e-3, final_window=0.2e-6)[0] == 0.0
+
+
+def test_settling_refuses_a_waveform_that_never_settles():
+    time, value = kick(tau=1e-6, step=-0.1)
+    with pytest.raises(ValueError):
+        measure.settling(time, value, start=2e-6, band=1e-3, final_window=0.2e-6)
+
+
+@pytest.mark.parametrize("start, band", [(1e-6, 1e-3), (3.9e-6, 1e-3), (2e-6, 0.0)])
+def test_settling_refuses_bad_arguments(start, band):
+    time, value = kick()
+    with pytest.raises(ValueError):
+        measure.settling(time, value, start=start, band=band, final_window=0.2e-6)
+
+
+def test_settling_refuses_garbled_data():
+    time, value = kick()
+    value[100] = np.nan
+    with pytest.raises(ValueError):
+        measure.settling(time, value, start=2e-6, band=1e-3, final_window=0.2e-6)
