@@ -43,10 +43,10 @@ Xrf2c fb2 tb vss sky130_fd_pr__res_high_po_1p41 l=14.95
 Xrf2d tb m vss sky130_fd_pr__res_high_po_1p41 l=14.95
 Xr4 vdd e4 vss sky130_fd_pr__res_high_po_1p41 l=33.3                                         $ 7.7 kOhm, 0.115 V at 15 uA
 Xm4 q4 m e4 vdd sky130_fd_pr__pfet_01v8_lvt w=54 l=1 ad=15.66 as=15.66 pd=108.58 ps=108.58   $ tt_27 L=1 gm/ID 13.5: 0.28 uA/um at 15 uA
-Xc4 a vbpc q4 vdd sky130_fd_pr__pfet_01v8_lvt w=17 l=1 ad=4.93 as=4.93 pd=34.58 ps=34.58   $ W=17 balances M5 at ss_cold against Xc5 at ss_hot
+Xc4 a vbpc q4 vdd sky130_fd_pr__pfet_01v8_lvt w=34 l=1 ad=9.86 as=9.86 pd=68.58 ps=68.58   $ VSDSAT 0.155 V at ss_hot, for the swing at A near the cutoff
 Xr5 vdd e5 vss sky130_fd_pr__res_high_po_1p41 l=33.3
 Xm5 q5 m e5 vdd sky130_fd_pr__pfet_01v8_lvt w=54 l=1 ad=15.66 as=15.66 pd=108.58 ps=108.58
-Xc5 b vbpc q5 vdd sky130_fd_pr__pfet_01v8_lvt w=17 l=1 ad=4.93 as=4.93 pd=34.58 ps=34.58
+Xc5 b vbpc q5 vdd sky130_fd_pr__pfet_01v8_lvt w=34 l=1 ad=9.86 as=9.86 pd=68.58 ps=68.58
 
 * RANGE SELECT
 * The output gates take node A (B) in the 1 MHz range and the quarter tap of Rf in the
@@ -74,19 +74,19 @@ Xr6a vdd r6_1 vss sky130_fd_pr__res_high_po_1p41 l=28.76                        
 Xr6b r6_1 r6_2 vss sky130_fd_pr__res_high_po_1p41 l=28.76
 Xr6c r6_2 e6 vss sky130_fd_pr__res_high_po_1p41 l=28.76
 Xm6 p6 ga e6 vdd sky130_fd_pr__pfet_01v8_lvt w=20.25 l=1 ad=5.87 as=5.87 pd=41.08 ps=41.08    $ tt_27 L=1 gm/ID 13.5: 0.28 uA/um at 5.6 uA
-Xc6 outp vbpc p6 vdd sky130_fd_pr__pfet_01v8_lvt w=13.5 l=1 ad=3.92 as=3.92 pd=27.58 ps=27.58
+Xc6 outp vbpc p6 vdd sky130_fd_pr__pfet_01v8_lvt w=20.25 l=1 ad=5.87 as=5.87 pd=41.08 ps=41.08    $ as M6, so that the higher vbpc leaves M6 room at ss_cold
 Xr8a vdd r8_1 vss sky130_fd_pr__res_high_po_1p41 l=28.76
 Xr8b r8_1 r8_2 vss sky130_fd_pr__res_high_po_1p41 l=28.76
 Xr8c r8_2 e8 vss sky130_fd_pr__res_high_po_1p41 l=28.76
 Xm8 p8 gb e8 vdd sky130_fd_pr__pfet_01v8_lvt w=20.25 l=1 ad=5.87 as=5.87 pd=41.08 ps=41.08
-Xc8 outn vbpc p8 vdd sky130_fd_pr__pfet_01v8_lvt w=13.5 l=1 ad=3.92 as=3.92 pd=27.58 ps=27.58
+Xc8 outn vbpc p8 vdd sky130_fd_pr__pfet_01v8_lvt w=20.25 l=1 ad=5.87 as=5.87 pd=41.08 ps=41.08
 
 * NMOS OUTPUTS, FROM A INTO OUTN
 Xr7a vdd r7_1 vss sky130_fd_pr__res_high_po_1p41 l=28.76
 Xr7b r7_1 r7_2 vss sky130_fd_pr__res_high_po_1p41 l=28.76
 Xr7c r7_2 e7 vss sky130_fd_pr__res_high_po_1p41 l=28.76
 Xm7 p7 ga e7 vdd sky130_fd_pr__pfet_01v8_lvt w=20.25 l=1 ad=5.87 as=5.87 pd=41.08 ps=41.08
-Xc7 d7 vbpc p7 vdd sky130_fd_pr__pfet_01v8_lvt w=13.5 l=1 ad=3.92 as=3.92 pd=27.58 ps=27.58
+Xc7 d7 vbpc p7 vdd sky130_fd_pr__pfet_01v8_lvt w=20.25 l=1 ad=5.87 as=5.87 pd=41.08 ps=41.08
 Xk7 d7 vbnc n7 vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ tt_27 L=0.5 gm/ID 18: 0.93 uA/um, low VGS so that vbnc leaves Xbn room
 Xd7 n7 d7 sd7 vss sky130_fd_pr__nfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58          $ tt_27 L=4 gm/ID 12.8: 0.62 uA/um at 5.6 uA
 Xkn outn vbnc xn vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -98,7 +98,7 @@ Xr9a vdd r9_1 vss sky130_fd_pr__res_high_po_1p41 l=28.76
 Xr9b r9_1 r9_2 vss sky130_fd_pr__res_high_po_1p41 l=28.76
 Xr9c r9_2 e9 vss sky130_fd_pr__res_high_po_1p41 l=28.76
 Xm9 p9 gb e9 vdd sky130_fd_pr__pfet_01v8_lvt w=20.25 l=1 ad=5.87 as=5.87 pd=41.08 ps=41.08
-Xc9 d9 vbpc p9 vdd sky130_fd_pr__pfet_01v8_lvt w=13.5 l=1 ad=3.92 as=3.92 pd=27.58 ps=27.58
+Xc9 d9 vbpc p9 vdd sky130_fd_pr__pfet_01v8_lvt w=20.25 l=1 ad=5.87 as=5.87 pd=41.08 ps=41.08
 Xk9 d9 vbnc n9 vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xd9 n9 d9 sd9 vss sky130_fd_pr__nfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
 Xkp outp vbnc xp vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -160,9 +160,9 @@ Xbnbb bnb_1 bnb_2 vss sky130_fd_pr__res_high_po_0p35 l=28.36
 Xbnbc bnb_2 vss vss sky130_fd_pr__res_high_po_0p35 l=28.36
 Xbp vbpc ibias sbp vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xrsbp sbp vss vss sky130_fd_pr__res_high_po_1p41 l=34.4                                      $ as Xrnb
-Xrbpa vdd rbp_1 vss sky130_fd_pr__res_high_po_1p41 l=32.53
-Xrbpb rbp_1 rbp_2 vss sky130_fd_pr__res_high_po_1p41 l=32.53
-Xrbpc rbp_2 ebp vss sky130_fd_pr__res_high_po_1p41 l=32.53
-Xbpd vbpc vbpc ebp vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 0.25 V across M4 to M9 at tt
+Xrbpa vdd rbp_1 vss sky130_fd_pr__res_high_po_1p41 l=22   $ 15.6 kOhm, splits the load headroom between M4 at ss_cold and Xc4 at ss_hot
+Xrbpb rbp_1 rbp_2 vss sky130_fd_pr__res_high_po_1p41 l=22
+Xrbpc rbp_2 ebp vss sky130_fd_pr__res_high_po_1p41 l=22
+Xbpd vbpc vbpc ebp vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 0.21 V across M4 and M5 at tt
 
 .ends transconductor

@@ -228,6 +228,64 @@ ff, 1.62 V and 125 C the room for M5 and its cascode is VSG(M5) alone, 0.344 V, 
 ladder still filters there (``ladder_trim``, ``ladder_thd`` and ``ladder_noise`` in ``doc/offline_runs.rst``). The
 case stays on the pending list.
 
+Load cascode near the cutoff
+----------------------------
+
+With a 100 mV peak tone at 0.8 of the cutoff (``gyrator_headroom --at fin=800k``, and 200 kHz in the 250 kHz range)
+the cascode Xc4 of Gm1 held 28.2 mV at ss_hot in both ranges on this revision, against the 50 mV rule. The operating
+point showed that the load had the room and the split was wrong. At ss_hot node A peaks at 1.037 V, 0.445 V below e4,
+while M4 and Xc4 need 0.133 and 0.203 V of VSDSAT, so M4 held 78 mV and Xc4 29 mV. At ss_cold M4 is the limit with
+55 mV. vbpc sat at 0.568 V at ss_cold and 0.612 V at ss_hot, and a higher vbpc alone would have taken M4 below the
+rule at ss_cold, with M6 (65 mV there) next. The Xbpd diode runs in strong inversion, so a wider diode or a shorter
+Xrbp both raise vbpc 1.6 to 1.7 times as much at ss_hot as at ss_cold, which is too little to move the split.
+
+The fix lowers the VSDSAT of the cascodes. Xc4 and Xc5 at W = 34 um instead of 17 um bring it from 0.203 to 0.155 V
+at ss_hot, and their lower VSG gives M4 31 mV more at ss_cold. The Xrbp bars went from 32.53 to 22 um, which raises
+vbpc to 0.599 V at ss_cold and 0.664 V at ss_hot and hands that room to the cascodes. Xc6 to Xc9 went from W = 13.5
+to 20.25 um, as M6, so that the higher vbpc leaves M6 its margin at ss_cold. Xbpd is unchanged. In a sweep of the
+Xrbp bars (20, 22, 24 um) 22 um balanced M6 at ss_cold against Xc4 at ss_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case (``gyrator_headroom``, schematic)
+     - Before (mV)
+     - After (mV)
+     - Device after
+   * - ss_hot, 800 kHz
+     - 28.2
+     - 59.9
+     - Gm1 Xc4
+   * - ss_hot, 200 kHz, 250 kHz range
+     - 28.1
+     - 60.1
+     - Gm1 Xc4
+   * - ss_cold, both ranges
+     - 55.3, 55.3
+     - 59.2, 66.4
+     - Gm2 M6, Gm1 M5
+   * - ss_hot, both ranges
+     - 54.0, 54.0
+     - 74.2, 74.0
+     - Gm1 Xt1
+   * - tt, ff_cold, ss_cold_plow, ff_phigh, 1 MHz range
+     - 83.3, 84.8, 66.8, 81.0
+     - 98.4, 98.9, 73.8, 97.4
+     - M5, M5, M6, M5
+   * - ff_hot_vlow, both ranges
+     - -161.0
+     - -125.5
+     - Gm2 Xc4
+
+The rest moved little. On the extracted core the lag of each Gm at 1 MHz (``gm_phase``) rose by 0.03 to 0.06 degree
+to at most 0.56 degree at ff_cold, and Gm fell by 0.3%. ``gm_char`` on the schematic gives Gm 0.3 to 0.5% lower and Ro
+between 48.6 and 67.5 MOhm. Noise is 70.8 uV at tt and 89.9 uV at ss_hot, THD at worst -59.2 dBc at ss_cold, the
+trimmed cutoff at worst -4.29% at ss_hot, the common-mode loop's phase margin at least 80.4 degrees, and the inductor's
+series loss -1.68 to +0.92%. The core grew from 37,089 to 37,293 um^2.
+
+The 800 kHz tone at ss_cold, which had not been run before, leaves M6 of Gm1 41.3 mV before this change and 36.5 mV
+after it, since M6 gives up to the higher vbpc. This case is on the pending list.
+
 Bias start-up with its real loads
 ---------------------------------
 

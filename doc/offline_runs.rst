@@ -106,7 +106,8 @@ Two cases miss the rule:
   main range, at 0.8 of that range's cutoff, and the cascode Xc4 of Gm1 then held only 26.5 mV at ss_hot (62.5 mV at
   ff_phigh and -185 mV at ff_hot_vlow). The main range with an 800 kHz tone (``--at fin=800k``, ss_hot only) gave
   26.8 mV on the same device, so both ranges alike lose about half of the margin at ss_hot with a full-scale tone near
-  the cutoff. Other corners were not run with such a tone. This case is on the pending list.
+  the cutoff. Wider load cascodes then brought it to 59.9 mV and 60.1 mV (``failures.rst``, section "Load cascode
+  near the cutoff"), where the same tone at ss_cold is also given.
 
 The buffer and bias devices are not in ``gyrator_headroom`` and were not checked on this revision.
 
