@@ -124,6 +124,11 @@ Bias and buffer
   to 74.2 degrees and out stays within 1 dB of n2 at 1 and 2 MHz. The filter then draws 318 uA at tt, against 243 uA
   before. The margin holds 55 degrees up to 3 pF and is 52 degrees at 3.5 pF at ff_cold, so the buffer is rated for
   the 2 pF load.
+- Three later changes each let a little more of the supply into the ladder itself. ``supply_rejection`` at tt read
+  -48.9 dB at n2 at 1 MHz on commit 3a85b04, -45.4 dB with the larger common-mode devices, -43.1 dB with the buffer
+  rework above and -41.0 dB with the wider load cascodes (the second on a worktree of commit 7f99f5d with the buffer
+  of 3a85b04 put back, the third on 7f99f5d as it is, with out within 0.8 dB of n2 each time). No change was made for
+  it. out still reads 15 dB below the -25 dB of the first buffer, and the datasheet gives the present figures.
 
 Trim banks and terminations
 ---------------------------

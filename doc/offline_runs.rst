@@ -1,13 +1,13 @@
 Offline runs
 ============
 
-These runs are too long or too many for CI, or cover corners that CI does not run. The figures come from runs of the
-cells and layout of commit 906f684, with the nominal sample only (``--samples 0``) except for the output offset and
-the mismatch table. Commit 3a85b04 then enlarged the bias core for matching and rebuilt the buffer for supply
-rejection; the transconductor, core layout, banks and terminations did not change. On that commit the headroom runs
-at ss_cold, ss_cold_plow, ff_hot_vlow and ff_phigh, the two sections on the crossings, the noise of the 250 kHz range
-at tt and ss_hot, the output offset and the last two sections were run again, and the tables give those figures.
-Every other figure is from commit 906f684 and was not run again. The ladder benches simulate the gyrator core as extracted from ``build/gds/gyrator_core.gds`` and the other
+These runs are too long or too many for CI, or cover corners that CI does not run. The sections on headroom and
+linearity, the two sections on the crossings, the output offset, the mismatch table and the supply rejection were run
+on commit 1fab13f, which holds the larger bias core, the reworked buffer, the larger common-mode devices and the wider
+load cascodes. The sections on block figures, Gm phase, the floating inductor, the trim banks, the node capacitance
+and the terminations come from commit 906f684 and were not run again; the bias, the buffer, the common-mode devices
+and the load cascodes have changed since. Every run takes the nominal sample only (``--samples 0``) except for the
+output offset and the mismatch table. The ladder benches simulate the gyrator core as extracted from ``build/gds/gyrator_core.gds`` and the other
 blocks from their schematics. ``gm_char`` and ``gm_hd3`` run one transconductor from its schematic, and
 ``gyrator_headroom`` runs with ``--schematic`` because it probes devices by their schematic names. Each section names
 its bench, its corners and its netlist.
@@ -20,10 +20,9 @@ The crossings are
 - ff_phigh: ff, 1.80 V, 27 C, resistors and capacitors high.
 
 ``make crossings`` runs ``gyrator_headroom`` in both ranges, ``gm_char`` and the ladder benches at the three
-crossings, and ``make linearity`` runs ``gm_hd3`` at ss_cold and ff_cold. The other runs were made with
-``signoff sim`` at the corners named, each with its own ``--out`` folder, since every run empties its output folder
-first and two runs of one bench would otherwise clear each other's logs. No run failed. Each took under a minute, and
-the whole set took about ten minutes with three simulations at a time.
+crossings, and ``make linearity`` runs ``gm_hd3`` at ss_cold and ff_cold. The runs on commit 1fab13f were made with
+``signoff sim`` and a list of corners, each bench with its own ``--out`` folder, since every run empties its output
+folder first. No run failed, and the set took about five minutes with eight simulations at a time.
 
 The trimmed cutoff, peaking, THD and noise at the four CI corners are not repeated here. CI judges them on the
 extracted core in ``signoff run signoff/filter.toml``. The buffer, common-mode loop and bias benches
@@ -48,57 +47,55 @@ drives one transconductor (schematic) with 51 mV peak differential at 200 kHz in
      - Device
      - Gm HD3 (dBc)
    * - tt
-     - 83.3
+     - 98.4
      - Gm1 M5
-     - 83.3
+     - 98.4
      - Gm1 M5
-     - -63.7
+     - -63.4
    * - ss_cold
-     - 55.3
+     - 59.2
+     - Gm2 M6
+     - 66.4
      - Gm1 M5
-     - 55.3
-     - Gm1 M5
-     - -56.5
+     - -56.8
    * - ss_hot
-     - 53.0
-     - Gm2 Xc4
-     - 53.0
-     - Gm2 Xc4
-     - -66.6
+     - 74.2
+     - Gm1 Xt1
+     - 74.0
+     - Gm1 Xt1
+     - -66.1
    * - ff_cold
-     - 84.4
+     - 98.9
      - Gm1 M5
-     - 84.4
+     - 98.9
      - Gm1 M5
      - -60.5
    * - ss_cold_plow
-     - 66.8
+     - 73.8
+     - Gm2 M6
+     - 79.2
      - Gm1 M5
-     - 66.8
-     - Gm1 M5
-     - -59.3
+     - -59.4
    * - ff_hot_vlow
-     - -161.0
+     - -125.5
      - Gm2 Xc4
-     - -161.0
+     - -125.5
      - Gm2 Xc5
-     - -66.6
+     - -66.5
    * - ff_phigh
-     - 81.0
+     - 97.4
      - Gm2 M5
-     - 81.0
+     - 97.4
      - Gm2 M5
-     - -62.4
+     - -62.2
 
-The margins at ss_cold, ss_cold_plow, ff_hot_vlow and ff_phigh are from commit 3a85b04 (``make headroom`` and
-``make crossings``, and once more with ``--out`` to read the device); those at tt, ss_hot and ff_cold and the HD3
-column are from commit 906f684. HD3 holds the -52 dBc budget at every corner, with -56.5 dBc at ss_cold as the worst. Every margin holds the 50 mV
+HD3 holds the -52 dBc budget at every corner, with -56.8 dBc at ss_cold as the worst. Every margin holds the 50 mV
 rule in both ranges at the four CI corners, at ss_cold_plow and at ff_phigh.
 
 Two cases miss the rule:
 
 - At ff_hot_vlow the load cascode Xc4/Xc5 of the transconductor is in triode in both ranges. Its least VDS - VDSAT is
-  -161 mV, so it is 211 mV short of the 50 mV rule. M5 and its cascode share VSG(M5), which is too small for both at
+  -125.5 mV, so it is 175.5 mV short of the 50 mV rule. M5 and its cascode share VSG(M5), which is too small for both at
   ff, 1.62 V and 125 C. Three attempts to mend it are recorded in ``failures.rst`` (section "Load cascode at ff,
   1.62 V, 125 C"), and the case stays on the pending list. The ladder still filters there (see the two crossing
   tables below).
@@ -106,8 +103,9 @@ Two cases miss the rule:
   main range, at 0.8 of that range's cutoff, and the cascode Xc4 of Gm1 then held only 26.5 mV at ss_hot (62.5 mV at
   ff_phigh and -185 mV at ff_hot_vlow). The main range with an 800 kHz tone (``--at fin=800k``, ss_hot only) gave
   26.8 mV on the same device, so both ranges alike lose about half of the margin at ss_hot with a full-scale tone near
-  the cutoff. Wider load cascodes then brought it to 59.9 mV and 60.1 mV (``failures.rst``, section "Load cascode
-  near the cutoff"), where the same tone at ss_cold is also given.
+  the cutoff. Wider load cascodes then brought it to 59.9 mV and 60.1 mV, while the same tone at ss_cold leaves
+  the output device M6 of Gm1 36.5 mV (``failures.rst``, section "Load cascode near the cutoff"). That case is on the
+  pending list.
 
 The buffer and bias devices are not in ``gyrator_headroom`` and were not checked on this revision.
 
@@ -371,29 +369,29 @@ read at the default code 11.
      - Noise, 1 kHz to 1 MHz (uV)
    * - ss_cold_plow
      - 31
-     - +0.56
-     - +44.7
-     - 0.019
-     - -62.2
-     - 57.8
+     - -0.43
+     - +43.0
+     - 0.017
+     - -62.0
+     - 57.3
    * - ff_hot_vlow
      - 11
-     - -7.80
-     - -7.80
-     - 0.012
-     - -67.7
-     - 86.3
+     - -6.84
+     - -6.84
+     - 0.016
+     - -68.0
+     - 85.8
    * - ff_phigh
-     - 1
-     - -1.32
-     - -23.0
+     - 0
+     - +0.93
+     - -23.4
      - 0.006
-     - -63.3
-     - 74.4
+     - -63.5
+     - 73.5
 
 The cutoff after trim lands inside the 12% row at all three crossings, and peaking, THD and noise hold the limits of
 their rows. At ss_cold_plow the trim returns the end code 31, so the passive corner crossed with the opposite
-transistor corner uses up the whole trim range at 27 C. At ff_hot_vlow the cutoff after trim is -7.80%, beyond the
+transistor corner uses up the whole trim range at 27 C. At ff_hot_vlow the cutoff after trim is -6.84%, beyond the
 6% of the stretch row (which is judged at the CI corners only), because Gm R rises less with temperature there than
 the terminations need (``failures.rst``, "Gm R over temperature").
 
@@ -414,42 +412,41 @@ other record holds its figures.
      - Peaking (dB)
      - Noise, 1 kHz to 1 MHz (uV)
    * - ss_cold_plow
-     - 31
-     - -1.67
-     - +40.1
+     - 30
+     - -1.14
+     - +38.6
      - 0.030
-     - 135.7
+     - 135.1
    * - ff_hot_vlow
-     - 11
-     - -10.16
-     - -10.16
+     - 10
+     - -7.49
+     - -9.44
      - 0.027
-     - 190.8
+     - 190.9
    * - ff_phigh
      - 0
-     - +0.01
-     - -23.8
+     - -0.81
+     - -24.3
      - 0.019
-     - 173.3
+     - 171.7
    * - tt
      - 12
      - not run
      - not run
      - not run
-     - 164.6
+     - 163.1
    * - ss_hot
      - 2
      - not run
      - not run
      - not run
-     - 199.4
+     - 197.6
 
 The cutoff after trim lands inside the 12% row and peaking under 0.5 dB at the three crossings. At ff_hot_vlow the
-trim keeps the default code and the cutoff is -10.16%, beyond 6% for the same reason as in the 1 MHz range and
-2.05 points further down than on commit 906f684 (-8.11%), while the 1 MHz range stayed at -7.80%. The trim
-returns end codes at ss_cold_plow (31) and ff_phigh (0).
+cutoff after trim is -7.49%, beyond 6% for the same reason as in the 1 MHz range. The trim returns the end code 0 at
+ff_phigh and code 30 at ss_cold_plow.
 
-The noise of the 250 kHz range is 136 to 199 uV over the same band, above the 100 uV that the 1 MHz range is held
+The noise of the 250 kHz range is 135 to 198 uV over the same band, above the 100 uV that the 1 MHz range is held
 to. No row judges the noise of this range. There is no THD bench for the range, so THD was not measured.
 
 Output offset
@@ -468,39 +465,39 @@ core. Offsets are taken against vcm.
      - n2 (mV)
      - Supply current (uA)
    * - nominal
-     - -0.06
+     - -0.49
      - 0.01
      - 0.01
-     - 242.5
+     - 318.1
    * - 1
-     - 12.05
-     - 4.81
-     - 13.04
-     - 248.8
+     - 4.39
+     - 1.50
+     - 3.25
+     - 319.7
    * - 2
-     - 3.57
-     - 4.20
-     - 1.82
-     - 245.4
+     - 1.39
+     - 1.76
+     - 0.50
+     - 325.5
    * - 3
-     - -3.27
-     - -2.18
-     - -4.44
-     - 240.7
+     - 1.31
+     - -0.15
+     - -1.37
+     - 326.2
    * - 4
-     - -4.43
-     - -1.80
-     - -4.34
-     - 237.3
+     - 0.61
+     - -5.65
+     - 1.09
+     - 309.6
    * - 5
-     - -1.10
-     - 0.92
-     - -1.07
-     - 233.7
+     - -3.73
+     - -2.55
+     - -3.32
+     - 312.4
 
-The output offset spans -4.43 to +12.05 mV over the five samples, with a mean of 1.36 mV and a sigma of 6.71 mV.
-In the largest sample the output follows n2 (13.04 mV), so that offset arises ahead of the buffer. No row judges
-the offset.
+The output offset spans -3.73 to +4.39 mV over the five samples, with a mean of 0.79 mV and a sigma of 2.92 mV. In
+the largest sample n2 reads 3.25 of the 4.39 mV, so most of that offset arises ahead of the buffer. No row judges the
+offset.
 
 Terminations at DC
 ------------------
@@ -560,7 +557,7 @@ Mismatch of the block parameters
 
 ``mismatch`` (``benches/offline.toml``) measures at 27 C and 1.80 V, in both ranges, the figures of each part that
 move the cutoff: Gm1 and Gm2 with their lag at the tone, from the core bench of ``benches/blocks.py`` (extracted
-core), and Rs and RL at DC. It was run on commit 3a85b04 at tt with 100 seeded mismatch samples
+core), and Rs and RL at DC. It was run on commit 1fab13f at tt with 100 seeded mismatch samples
 (``signoff sim benches/offline.toml mismatch --corner tt --samples 100``). ``model/population.py`` takes its sigmas
 from this table.
 
@@ -573,25 +570,25 @@ from this table.
      - 250 kHz range: mean
      - Sigma
    * - Common Gm, sqrt(Gm1 Gm2) (uS)
-     - 25.08
-     - 0.355 (1.42%)
-     - 6.251
-     - 0.0863 (1.38%)
+     - 25.00
+     - 0.329 (1.32%)
+     - 6.237
+     - 0.0798 (1.28%)
    * - Gm1 / Gm2
-     - 0.9999
-     - 0.0082
-     - 1.0001
-     - 0.0099
+     - 1.0016
+     - 0.0088
+     - 1.0012
+     - 0.0103
    * - Lag of Gm1 at the tone (degree)
-     - 0.290
-     - 0.060
-     - -0.062
+     - 0.240
+     - 0.061
+     - -0.104
      - 0.015
    * - Lag of Gm2 at the tone (degree)
-     - 0.303
-     - 0.061
-     - -0.051
-     - 0.016
+     - 0.254
+     - 0.060
+     - -0.092
+     - 0.015
    * - Rs (kOhm)
      - 40.03
      - 0.061 (0.15%)
@@ -610,7 +607,7 @@ Supply rejection
 ----------------
 
 ``supply_rejection`` puts a 1 V AC source in vdd of the whole filter at the default code, on the extracted core, and
-reads the gain to out and to n2. It was run on commit 3a85b04 at the four CI corners and at ff_hot_vlow
+reads the gain to out and to n2. It was run on commit 1fab13f at the four CI corners and at ff_hot_vlow
 (``signoff sim benches/offline.toml supply_rejection --corner tt,ss_cold,ss_hot,ff_cold,ff_hot_vlow``).
 
 .. list-table::
@@ -622,31 +619,68 @@ reads the gain to out and to n2. It was run on commit 3a85b04 at the four CI cor
      - out at 2 MHz (dB)
      - n2 at 2 MHz (dB)
    * - tt
-     - -47.7
-     - -48.9
-     - -47.0
-     - -48.2
+     - -40.6
+     - -41.0
+     - -39.2
+     - -39.4
    * - ss_cold
-     - -47.0
-     - -48.4
-     - -46.9
-     - -48.7
+     - -40.4
+     - -40.8
+     - -40.2
+     - -40.5
    * - ss_hot
-     - -47.3
-     - -48.8
-     - -47.4
-     - -49.5
+     - -40.2
+     - -40.7
+     - -40.2
+     - -40.7
    * - ff_cold
-     - -48.8
-     - -49.8
-     - -46.3
-     - -47.3
+     - -42.3
+     - -42.6
+     - -38.2
+     - -38.5
    * - ff_hot_vlow
-     - -47.1
-     - -48.4
-     - -46.7
-     - -48.3
+     - -39.9
+     - -40.5
+     - -39.0
+     - -39.5
 
-out stays within 2.1 dB of n2 at both frequencies at every corner run. Before the buffer was rebuilt it read -25 dB
-at 1 MHz and -19.5 dB at 2 MHz at tt. No row judges this figure; ``make datasheet`` runs it again at the four CI
+out stays within 0.62 dB of n2 at both frequencies at every corner run. Before the buffer was rebuilt it read -25 dB
+at 1 MHz and -19.5 dB at 2 MHz at tt, against -51 and -48 dB at n2. n2 itself now takes more of the supply than on
+commit 3a85b04 (-48.9 dB at 1 MHz at tt), as ``failures.rst`` records under "Bias and buffer". No row judges this figure; ``make datasheet`` runs it again at the four CI
 corners for the datasheet.
+
+Buffer recovery from a sampling kick
+------------------------------------
+
+``buffer_kick`` drives the buffer from 20 kOhm at vcm, as n2 does, resets a 2 pF capacitor to 0, 0.8 or 1.62 V and
+switches it onto out at 2 us through a transmission gate of about 200 Ohm. It reads the time until out stays within
+1 mV of its final value, and the largest excursions. It runs the bias and buffer from their schematics. It was run on
+commit 7f99f5d (``signoff sim benches/offline.toml buffer_kick --corner tt,ss_cold,ff_cold --at preset=0,0.8,1.62``);
+the bias and buffer have not changed since. The buffer of commit 3a85b04 was run the same way on a copy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - From 0 V (ns)
+     - From 0.8 V (ns)
+     - From 1.62 V (ns)
+     - Commit 3a85b04, from 0 / 0.8 / 1.62 V (ns)
+   * - tt
+     - 66.3
+     - 24.6
+     - 37.6
+     - 141.5 / 56.0 / 62.6
+   * - ss_cold
+     - 82.5
+     - 8.0
+     - 47.9
+     - 198.6 / 15.2 / 97.0
+   * - ff_cold
+     - 63.2
+     - 29.3
+     - 31.6
+     - 134.8 / 47.1 / 44.2
+
+From 0 V out first falls by about 0.73 V and then overshoots its final value by 134 to 181 mV. ss_hot was not run
+here; ``make datasheet`` runs all four CI corners.

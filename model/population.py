@@ -16,8 +16,8 @@ PARTS = 1000
 # bias core, so most of their spread is common. The banks' figure is from 100 samples of
 # bank_cap at tt (0.35 fF in 2.8 pF at code 0).
 SIGMA = {
-    0: {"gm_mean": 0.0142, "gm_ratio": 0.0082, "lag_deg": 0.060, "r": 0.0015},
-    1: {"gm_mean": 0.0138, "gm_ratio": 0.0099, "lag_deg": 0.0155, "r": 0.0007},
+    0: {"gm_mean": 0.0132, "gm_ratio": 0.0088, "lag_deg": 0.060, "r": 0.0015},
+    1: {"gm_mean": 0.0128, "gm_ratio": 0.0103, "lag_deg": 0.015, "r": 0.0007},
 }
 SIGMA_BANK = 1.3e-4
 

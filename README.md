@@ -76,14 +76,16 @@ its units, and a swapped gate in the core's layout). `signoff/pending` still lis
 which no row of the specification judges. The model rows come from `model/` on block parameters measured at each
 corner (`model_check`, `model_trim`), and `doc/datasheet.md` sets out the figures of this run with their sources.
 
-Figures that no row judges, from `signoff sim` runs recorded in `doc/offline_runs.rst` (extracted core):
+Figures that no row judges, from `signoff sim` runs recorded in `doc/offline_runs.rst` (extracted core, unless the row says
+schematic):
 
 | Figure | 1 MHz range | 250 kHz range |
 |---|---|---|
-| Output noise, 1 kHz to 1 MHz, tt | see the results table | 164.6 uV (code 12) |
-| Output noise, 1 kHz to 1 MHz, ss_hot | see the results table | 199.4 uV (code 2) |
-| Output offset (out less vcm), tt, nominal and five mismatch samples | -0.06 mV; -4.43 to +12.05 mV (sigma 6.71 mV) | not run |
-| Gain from vdd to out, less that to n2, at 1 and 2 MHz (four CI corners and ff_hot_vlow) | 0.9 to 2.1 dB | not run |
+| Output noise, 1 kHz to 1 MHz, tt | see the results table | 163.1 uV (code 12) |
+| Output noise, 1 kHz to 1 MHz, ss_hot | see the results table | 197.6 uV (code 2) |
+| Output offset (out less vcm), tt, nominal and five mismatch samples | -0.49 mV; -3.73 to +4.39 mV (sigma 2.92 mV) | not run |
+| Gain from vdd to out at 1 MHz (four CI corners and ff_hot_vlow) | -42.3 to -39.9 dB, within 0.62 dB of n2 at 1 and 2 MHz | not run |
+| Buffer recovery to 1 mV after a 2 pF sampling capacitor reset to 0 V (tt, ss_cold, ff_cold; schematic) | 66, 82 and 63 ns (`buffer_kick`) | same buffer |
 
 The noise of the 250 kHz range is about twice the main range's, because the outputs' noise current is the same while
 Gm falls by four. Each range is trimmed on its own at its own tone, and at tt the two codes fall one code apart.
@@ -97,7 +99,7 @@ shape error of 0.31 dB.
 
 ![Gyrator core](doc/gyrator_core_layout.png)
 
-The gyrator core measures 204 um by 182 um (37,089 um^2, `gyrator_core.area_um2`) and carries 2.57 pF of wiring
+The gyrator core measures 204 um by 183 um (37,293 um^2, `gyrator_core.area_um2`) and carries 2.57 pF of wiring
 capacitance in all (`gyrator_core.wiring_fF`, 2573 fF, from Magic's extraction through signoff's pex). Gm1 and Gm2 are
 one transconductor cell placed twice and mirrored about the core's axis. Every finger or stack is its own diffusion
 island, the input pairs and their split tails are interdigitated with shorted dummies at the ends, the Rf sections
