@@ -341,17 +341,20 @@ within 3%. The spread came from the bias core: 100 seeded mismatch samples of th
 the threshold offset between the beta multiplier's Xn1 and Xn2 at 30 um^2 of gate, which the multiplier divides by
 its own small voltage across Rb, and the 24 um^2 PMOS mirror. Xn1 to Xn2d went to L = 12 um at the same W/L (270 um^2
 each), the PMOS mirror and its four output copies to L = 4 um at the same W/L, and Rb to four parallel strings of four
-bars. The common Gm sigma is now 1.42% and Gm1 against Gm2 0.82%. ``model_trim`` then reads -1.56 to +1.33% over
-the three corners, with -24.1 to -15.0% before trim at ss_cold and +27.6 to +43.4% at ff_cold, and the transistor
-``ladder_trim`` at ss_cold reads +0.25% after trim (extracted core). The trim window was not recentred: code 0 is
-within 2.3 points of the lowest part at ss_cold and code 31 within 4.6 points of the highest at ff_cold.
+bars. The common Gm sigma fell to 1.42% and Gm1 against Gm2 to 0.82%, and ``model_trim`` read -1.56 to +1.33% over
+the three corners (CI run of commit 9ab220b). On commit 1fab13f, with the later changes of the core and buffer, the
+sigmas are 1.32% and 0.88%, and the CI run of commit 5f102b5 reads -1.59 to +1.46%, with -24.5 to -16.1% before trim
+at ss_cold and +27.4 to +41.9% at ff_cold. The trim window was not recentred: code 0 is within 1.9 points of the
+lowest part at ss_cold and code 31 within 6.1 points of the highest at ff_cold.
 
-The larger bias core moved the drift over temperature. In the CI run of this revision the cutoff after trim at ss_hot
-reads -3.66% in the 1 MHz range and -5.40% in the 250 kHz range (``ladder_trim`` and ``ladder_trim_250k``, extracted
-core), where the revision before held every corner within -2.97% and -4.69%, and at ff_hot_vlow the 250 kHz range
-fell from -8.11 to -10.16% (``doc/offline_runs.rst``). A copy with the old bias cell and the new buffer reads -2.42%
-and -4.06% at ss_hot, so the change comes from the bias. At the ss process Gm R of the new core moves by -1.7% at
--40 C and +1.7% at 125 C from 27 C, where the old core moved by -3.6% and +3.3% (``gm_temp``, schematic, both cells
-run on this revision). The larger rise of the old core made up more of the terminations' own drift when hot, while
-the smaller fall helps when cold: ``ladder_trim`` at ss_cold now reads +0.25%, against -2.97% before. Both rows keep their 12%, and the 1 MHz range keeps the 6% of the
-stretch row.
+The larger bias core moved the drift over temperature. In the CI run of commit 9ab220b the cutoff after trim at
+ss_hot read -3.66% in the 1 MHz range and -5.40% in the 250 kHz range (``ladder_trim`` and ``ladder_trim_250k``,
+extracted core), where the revision before held every corner within -2.97% and -4.69%, and at ff_hot_vlow the 250 kHz
+range fell from -8.11 to -10.16% (``make crossings`` on commit 3a85b04). A copy with the old bias cell and the new
+buffer read -2.42% and -4.06% at ss_hot, so the change came from the bias. At the ss process Gm R moves by -1.7% at
+-40 C and +1.7% at 125 C from 27 C with the new core, and by -3.6% and +3.3% with the old one (``gm_temp``,
+schematic, both bias cells with the transconductor of commit 3a85b04). The larger rise of the old core made up more of
+the terminations' own drift when hot, while the smaller fall helps when cold, and ``ladder_trim`` at ss_cold went from
+-2.97% to +0.25%. The larger common-mode devices, the buffer rework and the wider load cascodes then took ss_hot to
+-4.33% and -6.19%, and ss_cold to -0.85% (CI run of commit 5f102b5). Both rows keep their 12%, and the 1 MHz range
+keeps the 6% of the stretch row.

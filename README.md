@@ -45,29 +45,29 @@ procedure does.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Cutoff after trim, error from 1.00 MHz | within 12% | -3.66% | ss_hot |
-| Cutoff after trim, five mismatch samples | within 12% | +0.66% | tt |
-| Cutoff after trim, stretch | within 6% | -3.66% (met) | ss_hot |
-| Cutoff before trim, at code 11 (reported) | none | -22.8% to +41.7% | ss_hot, ff_cold |
-| Passband peaking after trim | at most 0.5 dB | 0.017 dB | ff_cold |
-| Trim span up from code 11 | at least 30% | 31.8% | ss_cold |
+| Cutoff after trim, error from 1.00 MHz | within 12% | -4.33% | ss_hot |
+| Cutoff after trim, five mismatch samples | within 12% | -1.23% | tt |
+| Cutoff after trim, stretch | within 6% | -4.33% (met) | ss_hot |
+| Cutoff before trim, at code 11 (reported) | none | -23.3% to +40.5% | ss_hot, ff_cold |
+| Passband peaking after trim | at most 0.5 dB | 0.015 dB | ff_cold |
+| Trim span up from code 11 | at least 30% | 31.7% | ss_cold |
 | Trim span down from code 11 | at least 30% | 30.4% | ss_cold |
-| Largest trim step | at most 3% | 2.84% | ss_hot |
-| THD, 200 kHz, 100 mV peak | at most -40 dBc | -59.5 dBc | ss_cold |
-| Output noise, 1 kHz to 1 MHz | at most 100 uV | 90.0 uV | ss_hot (71.1 uV at tt) |
-| Supply current | at most 400 uA | 243 uA | tt |
-| Buffer phase margin into 2 pF | at least 55 deg | 70.8 deg | ff_cold |
-| Common-mode loop phase margin | at least 45 deg | 84.4 deg | ff_cold |
+| Largest trim step | at most 3% | 2.83% | ff_cold |
+| THD, 200 kHz, 100 mV peak | at most -40 dBc | -59.2 dBc | ss_cold |
+| Output noise, 1 kHz to 1 MHz | at most 100 uV | 89.3 uV | ss_hot (70.3 uV at tt) |
+| Supply current | at most 400 uA | 318 uA | tt |
+| Buffer phase margin into 2 pF | at least 55 deg | 62.4 deg | ff_cold |
+| Common-mode loop phase margin | at least 45 deg | 80.4 deg | ff_cold |
 | Bias settling after a 1 us ramp | at most 20 us | 2.61 us | ss_hot |
-| Shape against Butterworth, 10 kHz to 2 MHz | at most 1 dB | 0.31 dB | tt |
-| 6 MHz rejection from a supply ramp | at least 30 dB | 41.2 dB | ff_cold |
-| Model cutoff against the extracted core, codes 0, 11 and 31 (model) | within 3% | -0.66% to +0.66% | ff_cold, ss_hot |
-| Cutoff after the trim procedure, 1,000 model parts at 27 C (model) | within 3% | -1.56% to +1.33% | ss_cold |
-| Cutoff before trim, 1,000 model parts at 27 C (model, reported) | none | -24.1% to +43.4% | ss_cold, ff_cold |
-| 250 kHz range: cutoff after trim, error from 250 kHz | within 12% | -5.40% | ss_hot |
-| 250 kHz range: peaking after trim | at most 0.5 dB | 0.037 dB | ss_hot |
-| 250 kHz range: shape against Butterworth, 2.5 kHz to 500 kHz | at most 1 dB | 0.28 dB | tt |
-| Floating inductor's series loss at 1 MHz (100/Q), drawn core | within 5% | -1.85% to +0.76% | ff_cold, ss_hot |
+| Shape against Butterworth, 10 kHz to 2 MHz | at most 1 dB | 0.28 dB | tt |
+| 6 MHz rejection from a supply ramp | at least 30 dB | 41.5 dB | ff_cold |
+| Model cutoff against the extracted core, codes 0, 11 and 31 (model) | within 3% | -0.73% to +0.62% | ff_cold, ss_hot |
+| Cutoff after the trim procedure, 1,000 model parts at 27 C (model) | within 3% | -1.59% to +1.46% | ss_cold |
+| Cutoff before trim, 1,000 model parts at 27 C (model, reported) | none | -24.5% to +41.9% | ss_cold, ff_cold |
+| 250 kHz range: cutoff after trim, error from 250 kHz | within 12% | -6.19% | ss_hot |
+| 250 kHz range: peaking after trim | at most 0.5 dB | 0.036 dB | ss_hot |
+| 250 kHz range: shape against Butterworth, 2.5 kHz to 500 kHz | at most 1 dB | 0.31 dB | tt |
+| Floating inductor's series loss at 1 MHz (100/Q), drawn core | within 5% | -1.68% to +0.92% | ff_cold, ss_hot |
 
 `signoff/gyrator_core.toml` and `signoff/filter.toml` both end SIGNOFF PASS: zero DRC errors in Magic's and KLayout's
 decks, an LVS match and the inductor row at every corner for the core, and every row of the ladder, the model rows
@@ -88,23 +88,23 @@ schematic):
 | Buffer recovery to 1 mV after a 2 pF sampling capacitor reset to 0 V (tt, ss_cold, ff_cold; schematic) | 66, 82 and 63 ns (`buffer_kick`) | same buffer |
 
 The noise of the 250 kHz range is about twice the main range's, because the outputs' noise current is the same while
-Gm falls by four. Each range is trimmed on its own at its own tone, and at tt the two codes fall one code apart.
+Gm falls by four. Each range is trimmed on its own at its own tone, and at tt both trim to code 12.
 
 ![AC response at tt](doc/ladder_ac_tt.png)
 
-The plot is the main job's run (`make ac`): the extracted core at tt and code 11, with a cutoff of 1.037 MHz and a
-shape error of 0.31 dB.
+The plot is the main job's run (`make ac`): the extracted core at tt and code 11, with a cutoff of 1.028 MHz and a
+shape error of 0.28 dB.
 
 ## Layout
 
 ![Gyrator core](doc/gyrator_core_layout.png)
 
-The gyrator core measures 204 um by 183 um (37,293 um^2, `gyrator_core.area_um2`) and carries 2.57 pF of wiring
-capacitance in all (`gyrator_core.wiring_fF`, 2573 fF, from Magic's extraction through signoff's pex). Gm1 and Gm2 are
+The gyrator core measures 204 um by 183 um (37,293 um^2, `gyrator_core.area_um2`) and carries 2.66 pF of wiring
+capacitance in all (`gyrator_core.wiring_fF`, 2659 fF, from Magic's extraction through signoff's pex). Gm1 and Gm2 are
 one transconductor cell placed twice and mirrored about the core's axis. Every finger or stack is its own diffusion
 island, the input pairs and their split tails are interdigitated with shorted dummies at the ends, the Rf sections
 with their quarter taps stand in common centroid in one row of straight bars, and each group sits in its own tap ring.
-The ladder nodes carry 61 to 70 fF of wiring each. The area is above the 0.03 mm^2 budget, because the rows are of
+The ladder nodes carry 62 to 74 fF of wiring each. The area is above the 0.03 mm^2 budget, because the rows are of
 unequal length. `make gds` builds `build/gds/gyrator_core.gds`, which is never committed, and `make layout_png`
 renders the picture with the klayout module of `$PYTHON_EXE`.
 
