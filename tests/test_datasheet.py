@@ -119,10 +119,43 @@ def test_limits_give_each_kind_of_bound(tmp_path):
                     '[[spec]]\nname = "floor"\nfigure = "a.d"\nmin = 55.0\n\n'
                     '[[spec]]\nname = "told"\nfigure = "a.e"\nstretch = true\n')
     table = datasheet.limits(path)
-    assert table["window"] == ("Window", "-12 to 12", False)
-    assert table["ceiling"] == ("ceiling", "at most 0.5", False)
-    assert table["floor"] == ("floor", "at least 55", False)
-    assert table["told"] == ("told", "reported", True)
+    assert table["window"] == ("Window", "-12 to 12", False, "a.b")
+    assert table["ceiling"] == ("ceiling", "at most 0.5", False, "a.c")
+    assert table["floor"] == ("floor", "at least 55", False, "a.d")
+    assert table["told"] == ("told", "reported", True, "a.e")
+
+
+def spec_run(folder, rows):
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = ["row,where,value,unit,netlist"] + [f"{row},{where},{value},dB,schematic" for row, where, value in rows]
+    (folder / "values.csv").write_text("\n".join(lines) + "\n")
+
+
+LIMITS = ('[[spec]]\nname = "peaking"\nfigure = "ladder_trim.peaking_db"\nmax = 0.5\nabout = "Peaking"\n\n'
+          '[[spec]]\nname = "buffer_pm"\nfigure = "buffer_loop.pm_deg"\nmin = 55.0\nabout = "Margin"\n')
+
+
+def test_electrical_table_gives_min_typical_and_max_over_the_corners(tmp_path):
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    spec_run(tmp_path / "spec", [("peaking", "ss_cold", 0.02), ("peaking", "tt", 0.01), ("peaking", "ff_cold", 0.03),
+                                 ("buffer_pm", "ff_cold", 62.4), ("buffer_pm", "tt", 67.2)])
+    rows = datasheet.electrical_table(tmp_path / "spec", tmp_path / "limits.toml").splitlines()[2:]
+    assert rows[0] == "| Peaking | 0.01 | 0.01 | 0.03 | dB | at most 0.5 | extracted core |"
+    assert rows[1] == "| Margin | 62.4 | 67.2 | 67.2 | dB | at least 55 | schematic |"
+
+
+def test_electrical_table_fails_on_a_row_that_the_run_lacks(tmp_path):
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    spec_run(tmp_path / "spec", [("peaking", "tt", 0.01)])
+    with pytest.raises(datasheet.MissingRun):
+        datasheet.electrical_table(tmp_path / "spec", tmp_path / "limits.toml")
+
+
+def test_electrical_table_fails_on_a_value_that_is_not_finite(tmp_path):
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    spec_run(tmp_path / "spec", [("peaking", "tt", "nan"), ("buffer_pm", "tt", 67.2)])
+    with pytest.raises(datasheet.MissingRun):
+        datasheet.electrical_table(tmp_path / "spec", tmp_path / "limits.toml")
 
 
 def write_kick(folder, corner, preset, settle, overshoot, undershoot):

@@ -5,6 +5,7 @@ import csv
 import pathlib
 import re
 import sys
+import tomllib
 
 import matplotlib
 matplotlib.use("Agg")
@@ -146,6 +147,13 @@ def supply_rejection(offline, out):
 
 # ELECTRICAL TABLE
 
+def finite(text, path):
+    value = float(text)
+    if not np.isfinite(value):
+        raise MissingRun(f"{path} holds {text}")
+    return value
+
+
 def row_values(spec):
     """Values of each row at each corner from the run's values.csv."""
     path = spec / "values.csv"
@@ -154,27 +162,25 @@ def row_values(spec):
     rows = {}
     with path.open() as handle:
         for entry in csv.DictReader(handle):
-            rows.setdefault(entry["row"], []).append((entry["where"], float(entry["value"]), entry["unit"],
+            rows.setdefault(entry["row"], []).append((entry["where"], finite(entry["value"], path), entry["unit"],
                                                       entry["netlist"]))
     return rows
 
 
 def limits(limits_file):
-    text = limits_file.read_text()
+    """Each [[spec]] row of a limits file: its words, its bound as written, whether it is a stretch row, its figure."""
     table = {}
-    for block in text.split("[[spec]]")[1:]:
-        name = re.search(r'^name\s*=\s*"([^"]+)"', block, re.M).group(1)
-        about = re.search(r'^about\s*=\s*"([^"]+)"', block, re.M)
-        low = re.search(r"^min\s*=\s*(\S+)", block, re.M)
-        high = re.search(r"^max\s*=\s*(\S+)", block, re.M)
-        stretch = re.search(r"^stretch\s*=\s*true", block, re.M) is not None
-        if low and high:
-            bound = f"{float(low.group(1)):g} to {float(high.group(1)):g}"
-        elif low or high:
-            bound = f"at least {float(low.group(1)):g}" if low else f"at most {float(high.group(1)):g}"
+    for row in tomllib.loads(limits_file.read_text()).get("spec", []):
+        low, high = row.get("min"), row.get("max")
+        if low is not None and high is not None:
+            bound = f"{low:g} to {high:g}"
+        elif low is not None:
+            bound = f"at least {low:g}"
+        elif high is not None:
+            bound = f"at most {high:g}"
         else:
             bound = "reported"
-        table[name] = (about.group(1) if about else name, bound, stretch)
+        table[row["name"]] = (row.get("about", row["name"]), bound, row.get("stretch", False), row["figure"])
     return table
 
 
@@ -188,19 +194,17 @@ def source_of(name, figure):
 
 def electrical_table(spec, limits_file):
     rows = row_values(spec)
-    figures = {match.group(1): match.group(2) for match in
-               re.finditer(r'^name\s*=\s*"([^"]+)"\s*\nfigure\s*=\s*"([^"]+)"', limits_file.read_text(), re.M)}
     lines = ["| Characteristic | Min | Typ (tt) | Max | Unit | Limit | Source |", "|---|---|---|---|---|---|---|"]
-    for name, (about, bound, stretch) in limits(limits_file).items():
+    for name, (about, bound, stretch, figure) in limits(limits_file).items():
         if name not in rows:
-            continue
+            raise MissingRun(f"the run has no value of the row {name}")
         values = [value for _, value, _, _ in rows[name]]
         typical = [value for where, value, _, _ in rows[name] if where.split()[0] == "tt"]
         unit = rows[name][0][2]
         typical_text = f"{typical[0]:.4g}" if len(typical) == 1 else ("" if not typical else
                                                                       f"{min(typical):.4g} to {max(typical):.4g}")
         lines.append(f"| {about} | {min(values):.4g} | {typical_text} | {max(values):.4g} | {unit} | "
-                     f"{bound}{' (stretch)' if stretch and bound != 'reported' else ''} | {source_of(name, figures.get(name, ''))} |")
+                     f"{bound}{' (stretch)' if stretch and bound != 'reported' else ''} | {source_of(name, figure)} |")
     return "\n".join(lines)
 
 
@@ -212,7 +216,7 @@ def printed(path):
     for line in path.read_text().splitlines():
         match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
         if match:
-            values.setdefault(match.group(1), []).append(float(match.group(2)))
+            values.setdefault(match.group(1), []).append(finite(match.group(2), path))
     return values
 
 
