@@ -358,3 +358,25 @@ the terminations' own drift when hot, while the smaller fall helps when cold, an
 -2.97% to +0.25%. The larger common-mode devices, the buffer rework and the wider load cascodes then took ss_hot to
 -4.33% and -6.19%, and ss_cold to -0.85% (CI run of commit 5f102b5). Both rows keep their 12%, and the 1 MHz range
 keeps the 6% of the stretch row.
+
+Operating point of the large-signal common-mode path
+----------------------------------------------------
+
+The first large-signal path drawn for the cmfb (window comparator on the cp, cn common mode with switched 10 uA
+sources, a comparator on cmr against cmc driving a cmr follower with a hold timer, precharge switches released by a
+latched ready, and an enable pin through the bias) powered up as intended in transients from a 1 us supply ramp. Out
+came within 1 mV at about 4.5 us at tt and 6.5 us at ss_cold (a power-up transient of the whole ladder with the cell, all blocks
+from their schematics, input 0.2 V above vcm; the cell and that deck are not committed). Its DC
+operating point failed: Newton, gmin stepping and source stepping all failed at tt, ss_cold and ss_hot, and ngspice
+fell back to its transient operating point, which left out up to 2 mV off. Every AC, noise and trim bench needs that
+operating point, so the cell was not taken into the ladder.
+
+Nothing tried fixed it: looser tolerances, gmin, shunt resistors, more iterations, other pivoting, KLU, nodesets on
+the logic nodes, removing the hysteresis or the latch, disconnecting the sources, the cmr drive or the precharge,
+defined levels on the nodes set by leakage, and longer logic devices. Pins held at DC instead of pwl sources let the
+transient fallback reach the right state, but do not restore Newton. A nodeset of every node at a settled state
+converges directly in 1.7 s at ss_cold, and the same nodeset fails at another trim code, so the basin is narrow. Even the
+committed circuit needs gmin stepping at every point of a DC sweep of the input. The fallback costs about 10 s per
+operating point at ss_cold against 1.8 s for the committed cell, which the several hundred operating points of a CI
+run cannot carry. The path stays
+open on ``signoff/pending``.

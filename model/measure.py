@@ -114,6 +114,47 @@ def integrated_noise(freq, density, low=1e3, high=1e6):
     return float(np.sqrt(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(freq[band]))))
 
 
+def linear_range(vin, vout, centre, band=1e-3, fit=10e-3):
+    """Input range around centre over which vout stays within band of the tangent at centre.
+
+    The tangent is the straight line fitted by least squares to the samples within fit of centre, so it passes
+    through the curve at centre with the small-signal slope there and averages out the solver's noise. The range is
+    the largest interval that contains centre in which every sample lies within band of the tangent, with each edge
+    interpolated where the error crosses band. Returns the low and high edges as offsets from centre (low is
+    negative). A sweep may run either way, but must be strictly monotonic and leave the band on both sides.
+    """
+    vin = np.asarray(vin, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    if vin.ndim == 1 and vin.size > 1 and vin[-1] < vin[0]:
+        vin, vout = vin[::-1], vout[::-1]
+    vin, vout = _checked(vin, vout)
+    if band <= 0 or fit <= 0:
+        raise ValueError("the band and the fit span must be positive")
+    if not vin[0] + fit <= centre <= vin[-1] - fit:
+        raise ValueError("the sweep must cover the fit span on both sides of the centre")
+
+    near = np.abs(vin - centre) <= fit
+    if np.count_nonzero(near) < 3:
+        raise ValueError("fewer than three samples lie within the fit span of the centre")
+    slope, intercept = np.polyfit(vin[near] - centre, vout[near], 1)
+    error = np.abs(vout - (intercept + slope * (vin - centre)))
+
+    start = int(np.argmin(np.abs(vin - centre)))
+    if error[start] > band:
+        raise ValueError("the sample nearest the centre lies outside the band")
+
+    def edge(step):
+        k = start
+        while 0 <= k + step < vin.size:
+            if error[k + step] > band:
+                share = (band - error[k]) / (error[k + step] - error[k])
+                return float(vin[k] + share * (vin[k + step] - vin[k]) - centre)
+            k += step
+        raise ValueError("the output stays within the band to the end of the sweep")
+
+    return edge(-1), edge(1)
+
+
 def settling(time, value, start, band, final_window):
     """Time from start to the last point outside final +/- band, with final the mean of the last final_window.
 
@@ -132,3 +173,26 @@ def settling(time, value, start, band, final_window):
     settle = float(time[outside[-1]] - start) if outside.size else 0.0
     return settle, final, float(np.max(value[after]) - final), float(np.min(value[after]) - final)
 
+
+def settling_to(time, value, start, stop, target, band):
+    """Time from start until value last enters target +/- band and stays there up to stop.
+
+    The crossing into the band is interpolated between samples. The value at stop must lie inside the band, so
+    that a window too short to see the end of the settling raises instead of returning a short time.
+    """
+    time, value = _checked(time, value)
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError("start and stop must lie in the waveform, in that order")
+    if band <= 0 or not np.isfinite(target):
+        raise ValueError("the band must be positive and the target finite")
+    if abs(np.interp(stop, time, value) - target) > band:
+        raise ValueError("the waveform is outside the band at the end of its window")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    error = np.abs(np.interp(grid, time, value) - target)
+    outside = np.nonzero(error > band)[0]
+    if outside.size == 0:
+        return 0.0
+    k = outside[-1]
+    share = (error[k] - band) / (error[k] - error[k + 1])
+    return float(grid[k] + share * (grid[k + 1] - grid[k]) - start)

@@ -205,3 +205,130 @@ def test_settling_refuses_garbled_data():
     value[100] = np.nan
     with pytest.raises(ValueError):
         measure.settling(time, value, start=2e-6, band=1e-3, final_window=0.2e-6)
+
+
+# LINEAR RANGE
+
+def clipped(low, high, gain=-0.5, centre=0.9, points=1201):
+    """A transfer with gain `gain` around centre that goes flat at centre+low and centre+high of input."""
+    vin = np.linspace(centre - 0.9, centre + 0.9, points)
+    vout = 0.9 + gain * (np.clip(vin, centre + low, centre + high) - centre)
+    return vin, vout
+
+
+def test_linear_range_of_a_clipped_line():
+    # Flat beyond the knees, so the error grows as |gain| (v - knee): 1 mV at 2 mV past each knee.
+    low, high = measure.linear_range(*clipped(-0.4, 0.3), 0.9)
+    assert low == pytest.approx(-0.402, abs=0.5e-3)
+    assert high == pytest.approx(0.302, abs=0.5e-3)
+
+
+@pytest.mark.parametrize("knees", [(-0.2, 0.5), (-0.5, 0.2)])
+def test_linear_range_keeps_each_side(knees):
+    low, high = measure.linear_range(*clipped(*knees), 0.9)
+    assert low == pytest.approx(knees[0] - 0.002, abs=0.5e-3)
+    assert high == pytest.approx(knees[1] + 0.002, abs=0.5e-3)
+
+
+def test_linear_range_of_a_falling_sweep():
+    vin, vout = clipped(-0.4, 0.3)
+    assert measure.linear_range(vin[::-1], vout[::-1], 0.9) == pytest.approx(measure.linear_range(vin, vout, 0.9))
+
+
+def test_linear_range_scales_with_the_band():
+    low, high = measure.linear_range(*clipped(-0.4, 0.3), 0.9, band=2e-3)
+    assert high == pytest.approx(0.304, abs=0.5e-3)
+
+
+def test_linear_range_of_a_curve():
+    # vout = v - a v^3 leaves the tangent by 1 mV where a |v|^3 = 1 mV.
+    vin = np.linspace(-0.8, 0.8, 1601)
+    vout = vin - 0.1 * vin ** 3
+    low, high = measure.linear_range(vin, vout, 0.0)
+    assert high == pytest.approx(0.01 ** (1 / 3) * 1.0, rel=0.02)
+    assert low == pytest.approx(-high, rel=1e-6)
+
+
+def test_linear_range_refuses_a_line_that_never_leaves_the_band():
+    vin = np.linspace(0.0, 1.8, 1801)
+    with pytest.raises(ValueError, match="end of the sweep"):
+        measure.linear_range(vin, 0.5 * vin, 0.9)
+
+
+@pytest.mark.parametrize("centre", [0.0, 1.8, 2.5])
+def test_linear_range_needs_samples_around_the_centre(centre):
+    with pytest.raises(ValueError):
+        measure.linear_range(*clipped(-0.4, 0.3), centre)
+
+
+def test_linear_range_refuses_garbled_data():
+    vin, vout = clipped(-0.4, 0.3)
+    bad = vout.copy()
+    bad[100] = np.nan
+    with pytest.raises(ValueError):
+        measure.linear_range(vin, bad, 0.9)
+    with pytest.raises(ValueError):
+        measure.linear_range(vin[:-1], vout, 0.9)
+    shuffled = vin.copy()
+    shuffled[[10, 11]] = shuffled[[11, 10]]
+    with pytest.raises(ValueError):
+        measure.linear_range(shuffled, vout, 0.9)
+
+
+# SETTLING TO A GIVEN VALUE
+
+def recovery(tau=2e-6, step=0.05, start=1e-6, stop=40e-6, points=4001):
+    time = np.linspace(0.0, stop, points)
+    value = 0.9 + np.where(time < start, step, step * np.exp(-(time - start) / tau))
+    return time, value
+
+
+def test_settling_to_of_an_exponential():
+    # 50 mV decaying with 2 us reaches 1 mV after 2 us ln 50.
+    time, value = recovery()
+    settle = measure.settling_to(time, value, 1e-6, time[-1], 0.9, 1e-3)
+    assert settle == pytest.approx(2e-6 * math.log(50), rel=0.01)
+
+
+@pytest.mark.parametrize("step", [0.05, -0.05])
+def test_settling_to_either_side(step):
+    time, value = recovery(step=step)
+    assert measure.settling_to(time, value, 1e-6, time[-1], 0.9, 1e-3) == pytest.approx(2e-6 * math.log(50), rel=0.01)
+
+
+def test_settling_to_waits_for_the_last_excursion():
+    time, value = recovery()
+    late = (time > 30e-6) & (time < 31e-6)
+    value = value.copy()
+    value[late] += 5e-3
+    assert measure.settling_to(time, value, 1e-6, time[-1], 0.9, 1e-3) == pytest.approx(30e-6, abs=0.02e-6)
+
+
+def test_settling_to_counts_from_its_start():
+    time, value = recovery()
+    assert measure.settling_to(time, value, 0.5e-6, time[-1], 0.9, 1e-3) == pytest.approx(
+        0.5e-6 + 2e-6 * math.log(50), rel=0.01)
+
+
+def test_settling_to_refuses_a_waveform_outside_the_band_at_its_end():
+    time, value = recovery(tau=20e-6)
+    with pytest.raises(ValueError, match="outside the band"):
+        measure.settling_to(time, value, 1e-6, time[-1], 0.9, 1e-3)
+
+
+@pytest.mark.parametrize("start, stop, band", [(30e-6, 20e-6, 1e-3), (-1e-6, 20e-6, 1e-3), (1e-6, 50e-6, 1e-3),
+                                               (1e-6, 20e-6, 0.0), (1e-6, 20e-6, -1e-3)])
+def test_settling_to_refuses_bad_arguments(start, stop, band):
+    time, value = recovery()
+    with pytest.raises(ValueError):
+        measure.settling_to(time, value, start, stop, 0.9, band)
+
+
+def test_settling_to_refuses_garbled_data():
+    time, value = recovery()
+    bad = value.copy()
+    bad[50] = np.inf
+    with pytest.raises(ValueError):
+        measure.settling_to(time, bad, 1e-6, time[-1], 0.9, 1e-3)
+    with pytest.raises(ValueError):
+        measure.settling_to(time, value, 1e-6, time[-1], float("nan"), 1e-3)

@@ -110,14 +110,7 @@ renders the picture with the klayout module of `$PYTHON_EXE`.
 
 ## Pins
 
-| Pin | Direction | Description |
-|---|---|---|
-| in | input | signal around vcm, from a source of at most 400 Ohm |
-| out | output | buffered filter output into a 2 pF sampling load |
-| vcm | input | 0.90 V common-mode reference at every supply, at most 1 kOhm; it sinks RL's signal current |
-| trim4 to trim0 | input | trim code, CMOS levels, default 01011 (code 11); a 1 adds capacitance and lowers the cutoff |
-| range | input | CMOS level; 0 selects the 1.00 MHz range, 1 the 250 kHz range |
-| vdd, vss | supply | 1.62 to 1.98 V |
+The pins and their levels are listed in the datasheet (`doc/datasheet.md`, section Pins).
 
 The trim code is found in test by `model/trim.py`. It reads the gain at a single tone at 27 C and 1.80 V (1.00 MHz,
 or 250 kHz in the 250 kHz range), runs a successive approximation from the MSB against the gain that the lossy ladder
@@ -158,9 +151,12 @@ VDS - VDSAT in the gyrator core and cmfb, both ranges), `make linearity` (HD3 of
 - Python 3 with NumPy, pytest, Matplotlib and gdstk (installed by the Makefile), and the klayout module of
   `$PYTHON_EXE` for the layout picture only. Matplotlib draws the datasheet's plots (`tools/datasheet.py`).
 - `signoff`, the project's sign-off, which runs the benches at every corner and judges each figure against the
-  specification's rows in `signoff/filter.limits.toml` and `signoff/gyrator_core.limits.toml`, and checks the drawn
-  core's DRC, LVS and extraction. Its last line is the verdict, and only SIGNOFF PASS is signed off. Whatever is not
-  met or not built yet is listed in `signoff/pending`, which CI prints.
+  specification's rows in `signoff/filter.limits.toml` and `signoff/gyrator_core.limits.toml`. For the drawn core it
+  runs Magic (DRC and extraction), netgen (LVS) and KLayout (the second DRC deck), so `make test` needs all three.
+  Its last line is the verdict, and only SIGNOFF PASS is signed off. Whatever is not met or not built yet is listed in
+  `signoff/pending`, which CI prints.
+
+`make test` takes about 6 minutes on 8 cores. It prints nothing while signoff runs the benches of the spec stage.
 
 ## Layout of the repository
 

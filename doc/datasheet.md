@@ -15,10 +15,13 @@ so that supply ripple reaches out no more than it reaches the ladder itself.
 |---|---|---|
 | in | input | signal around vcm, from a source of at most 400 Ohm |
 | out | output | buffered filter output into a 2 pF sampling load |
-| vcm | input | 0.90 V common-mode reference, at most 1 kOhm; it sinks RL's signal current |
-| trim4 to trim0 | input | trim code, CMOS levels, default 01011 (code 11); a 1 adds capacitance and lowers the cutoff |
-| range | input | CMOS level; 0 selects the 1.00 MHz range, 1 the 250 kHz range |
+| vcm | input | 0.90 V common-mode reference at every supply, at most 1 kOhm; it sinks RL's signal current |
+| trim4 to trim0 | input | trim code, default 01011 (code 11); a 1 adds capacitance and lowers the cutoff |
+| range | input | 0 selects the 1.00 MHz range, 1 the 250 kHz range |
 | vdd, vss | supply | 1.62 to 1.98 V |
+
+The trim and range pins are CMOS levels of the macro's own vdd, driven from the chip's register file on the same
+supply. They drive gates only.
 
 ## Sources of the figures
 
