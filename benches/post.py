@@ -1,4 +1,5 @@
 """Figures from what the plain ladder decks wrote in their run folder."""
+import os
 import pathlib
 import sys
 
@@ -25,6 +26,15 @@ def ladder_tran():
     print(f"reject_db = {measure.tone_ratio_db(time, out, 200e3, 6e6, periods=3):.2f}")
 
 
+def ladder_dc():
+    vin, vout = runner.table("ladder_dc.txt", 1)
+    low, high = measure.linear_range(vin, vout, float(os.environ["SIGNOFF_VCM"]), band=1e-3)
+    print(f"range_low_mv = {low * 1e3:.1f}")
+    print(f"range_high_mv = {high * 1e3:.1f}")
+    print(f"out_min_v = {vout.min():.4f}")
+    print(f"out_max_v = {vout.max():.4f}")
+
+
 KICK_TIME = 2e-6        # the sampling switch closes
 
 
@@ -37,7 +47,7 @@ def buffer_kick():
 
 
 FIGURES = {"buffer_kick": buffer_kick, "ladder_ac": ladder_ac, "ladder_ac_250k": ladder_ac_250k,
-           "ladder_tran": ladder_tran}
+           "ladder_dc": ladder_dc, "ladder_tran": ladder_tran}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in FIGURES:

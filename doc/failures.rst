@@ -378,5 +378,14 @@ transient fallback reach the right state, but do not restore Newton. A nodeset o
 converges directly in 1.7 s at ss_cold, and the same nodeset fails at another trim code, so the basin is narrow. Even the
 committed circuit needs gmin stepping at every point of a DC sweep of the input. The fallback costs about 10 s per
 operating point at ss_cold against 1.8 s for the committed cell, which the several hundred operating points of a CI
-run cannot carry. The path stays
-open on ``signoff/pending``.
+run cannot carry.
+
+Every run that converged found the same point (both windows quiet, ready set, drive and sources off), so the trouble lies in
+the search. Which structure decides it changes with the corner. Holding the cmr drive off lets gmin stepping find
+the point at ss_cold, and disconnecting the switched sources does so at ss_hot, while neither alone serves every
+corner. The likely cause is that gmin stepping hangs a conductance on every node. Through the 4 MOhm of cmr and the
+3.3 MOhm of the sense node mid, a few nS already moves them by tens of millivolts, so the windows trip along the
+homotopy path. The loops through the logic (window to sources to cp and cn, replica window to hold timer to follower
+to cmr) then switch on and off while the solver steps, with folds from the latch and the hysteresis. The next cut
+must keep the comparators from reacting to such offsets on the way, or keep the sources and the cmr drive out of the
+DC feedback in some other way. The path stays open on ``signoff/pending``.
