@@ -181,3 +181,99 @@ def test_kick_table_fails_without_a_settling_time(tmp_path, monkeypatch):
     (path / "post.log").write_text("overshoot_mv = 503.9\n")
     with pytest.raises(datasheet.MissingRun):
         datasheet.kick_table(tmp_path)
+
+
+def write_ladder_ac(folder, corner, gains, start=1e3):
+    path = folder / "ladder_ac" / "spec" / "ladder_ac" / corner
+    path.mkdir(parents=True)
+    freq = np.logspace(np.log10(start), 7, len(gains))
+    np.savetxt(path / "ladder_ac.txt", np.column_stack([freq, gains]))
+
+
+def test_passband_table_takes_the_first_point_and_the_spread_in_either_order(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "CORNERS", ["tt", "ss_cold"])
+    for order, (first, second) in enumerate([(-6.08, -6.125), (-6.125, -6.08)]):
+        write_ladder_ac(tmp_path / str(order), "tt", [first, -3.0, -40.0])
+        write_ladder_ac(tmp_path / str(order), "ss_cold", [second, -2.0, -30.0])
+        rows = datasheet.passband_table(tmp_path / str(order)).splitlines()
+        assert rows[0] == "| Corner | Gain at 1 kHz (dB) |"
+        assert rows[2:] == [f"| tt | {first:.3f} |", f"| ss_cold | {second:.3f} |", "| spread over the corners | 0.045 |"]
+
+
+def test_passband_table_fails_on_a_missing_corner(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "CORNERS", ["tt", "ss_hot"])
+    write_ladder_ac(tmp_path, "tt", [-6.08, -40.0])
+    with pytest.raises(datasheet.MissingRun):
+        datasheet.passband_table(tmp_path)
+
+
+def test_passband_table_fails_on_sweeps_that_start_apart(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "CORNERS", ["tt", "ff_cold"])
+    write_ladder_ac(tmp_path, "tt", [-6.08, -40.0])
+    write_ladder_ac(tmp_path, "ff_cold", [-6.08, -40.0], start=10e3)
+    with pytest.raises(datasheet.MissingRun):
+        datasheet.passband_table(tmp_path)
+
+
+def write_supply_log(folder, corner, text):
+    path = folder / "supply" / "spec" / "supply" / corner
+    path.mkdir(parents=True)
+    (path / "run.log").write_text(text)
+
+
+def test_supply_current_table_gives_every_corner(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "CORNERS", ["tt", "ss_cold"])
+    write_supply_log(tmp_path, "tt", "idd                 =  -3.180992e-04 from=  2e-05 to=  3e-05\n"
+                                     "idd_ua = 3.1809920000e+02\nout_offset_mv = -4.93e-01\n")
+    write_supply_log(tmp_path, "ss_cold", "idd_ua = 2.1593370000e+02\n")
+    rows = datasheet.supply_current_table(tmp_path).splitlines()[2:]
+    assert rows == ["| tt | 318.1 |", "| ss_cold | 215.9 |"]
+
+
+def test_supply_current_table_fails_without_a_current(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "CORNERS", ["tt"])
+    write_supply_log(tmp_path, "tt", "out_offset_mv = -4.93e-01\n")
+    with pytest.raises(datasheet.MissingRun):
+        datasheet.supply_current_table(tmp_path)
+
+
+def test_supply_current_table_fails_on_a_garbled_current(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "CORNERS", ["tt"])
+    write_supply_log(tmp_path, "tt", "idd_ua = nan\n")
+    with pytest.raises(datasheet.MissingRun):
+        datasheet.supply_current_table(tmp_path)
+
+
+def write_stopband(folder, top=1e8):
+    path = folder / "ladder_stopband" / "spec" / "ladder_stopband" / "tt"
+    path.mkdir(parents=True)
+    freq = np.logspace(3, np.log10(top), 501)
+    gain = np.where(freq < 1e6, -6.0, -6.0 - 20 * np.log10(freq / 1e6))
+    np.savetxt(path / "ladder_stopband.txt", np.column_stack([freq, gain]))
+
+
+def test_stopband_table_reads_the_attenuation_below_the_first_point(tmp_path):
+    write_stopband(tmp_path)
+    rows = datasheet.stopband_table(tmp_path).splitlines()
+    assert rows[0] == "| Frequency (MHz) | Gain (dB) | Below the gain at 1 kHz (dB) |"
+    assert rows[2:] == ["| 10 | -26.0 | 20.0 |", f"| 20 | {-6 - 20 * math.log10(20):.1f} | {20 * math.log10(20):.1f} |",
+                        f"| 50 | {-6 - 20 * math.log10(50):.1f} | {20 * math.log10(50):.1f} |", "| 100 | -46.0 | 40.0 |"]
+
+
+def test_stopband_table_fails_on_a_sweep_short_of_100_mhz(tmp_path):
+    write_stopband(tmp_path, top=1e7 * 5)
+    with pytest.raises(datasheet.MissingRun):
+        datasheet.stopband_table(tmp_path)
+
+
+def test_stopband_table_fails_on_a_missing_run(tmp_path):
+    with pytest.raises(datasheet.MissingRun):
+        datasheet.stopband_table(tmp_path)
+
+
+def test_electrical_table_gives_a_lone_tt_figure_as_typical_only(tmp_path):
+    (tmp_path / "limits.toml").write_text('[[spec]]\nname = "supply_current"\nfigure = "supply.idd_ua"\nmax = 400.0\n'
+                                          'about = "Supply current"\n')
+    spec_run(tmp_path / "spec", [("supply_current", "tt", 318.1)])
+    rows = datasheet.electrical_table(tmp_path / "spec", tmp_path / "limits.toml").splitlines()[2:]
+    assert rows == ["| Supply current |  | 318.1 |  | dB | at most 400 | extracted core |"]
