@@ -62,8 +62,9 @@ crossings: $(VENV)/done cells gds
 
 # DATASHEET
 # After make test: the curves and tables of doc/datasheet.md from that run of signoff/filter.toml, with the step
-# response, supply rejection, stopband to 100 MHz and the buffer's recovery from a sampling kick, which no row judges,
-# run here. CI runs ladder_ac and supply at tt only, as their rows ask, so both are run again at every corner.
+# response, supply rejection, stopband to 100 MHz, input range and the buffer's recovery from a sampling kick, which
+# no row judges, run here. CI runs ladder_ac and supply at tt only, as their rows ask, so both are run again at every
+# corner.
 datasheet: $(VENV)/done cells gds
 	@test -f build/signoff/filter/spec/values.csv || { echo "run make test first: build/signoff/filter/spec is missing"; exit 1; }
 	signoff sim benches/offline.toml ladder_step --corner tt --samples 0 --out build/datasheet/ladder_step
@@ -72,8 +73,9 @@ datasheet: $(VENV)/done cells gds
 	signoff sim benches/offline.toml ladder_ac --corner tt,ss_cold,ss_hot,ff_cold --samples 0 --out build/datasheet/ladder_ac
 	signoff sim benches/offline.toml supply --corner tt,ss_cold,ss_hot,ff_cold --samples 0 --out build/datasheet/supply
 	signoff sim benches/offline.toml ladder_stopband --corner tt --samples 0 --out build/datasheet/ladder_stopband
+	signoff sim benches/offline.toml ladder_dc --corner tt,ss_cold,ss_hot,ff_cold --samples 0 --out build/datasheet/ladder_dc
 	$(PYTHON) tools/datasheet.py --spec build/signoff/filter/spec --offline build/datasheet \
-	  --run "the signoff run of signoff/filter.toml by make test, and the ladder_step, supply_rejection, buffer_kick, ladder_ac, supply and ladder_stopband runs of make datasheet, all on commit $$(git rev-parse --short HEAD) with $$(git status --porcelain --untracked-files=no | wc -l) files changed" 
+	  --run "the signoff run of signoff/filter.toml by make test, and the ladder_step, supply_rejection, buffer_kick, ladder_ac, supply, ladder_stopband and ladder_dc runs of make datasheet, all on commit $$(git rev-parse --short HEAD) with $$(git status --porcelain --untracked-files=no | wc -l) files changed" 
 
 clean:
 	rm -rf build

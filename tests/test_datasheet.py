@@ -277,3 +277,39 @@ def test_electrical_table_gives_a_lone_tt_figure_as_typical_only(tmp_path):
     spec_run(tmp_path / "spec", [("supply_current", "tt", 318.1)])
     rows = datasheet.electrical_table(tmp_path / "spec", tmp_path / "limits.toml").splitlines()[2:]
     assert rows == ["| Supply current |  | 318.1 |  | dB | at most 400 | extracted core |"]
+
+
+def write_range_log(folder, corner, text):
+    path = folder / "ladder_dc" / "spec" / "ladder_dc" / corner
+    path.mkdir(parents=True)
+    (path / "post.log").write_text(text)
+
+
+def test_input_range_table_gives_every_corner(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "CORNERS", ["tt", "ss_cold"])
+    write_range_log(tmp_path, "tt", "range_low_mv = -365.6\nrange_high_mv = 720.5\nout_min_v = 0.5476\nout_max_v = 1.2602\n")
+    write_range_log(tmp_path, "ss_cold", "range_low_mv = -385.0\nrange_high_mv = 530.0\nout_min_v = 0.6530\n"
+                                         "out_max_v = 1.1690\n")
+    rows = datasheet.input_range_table(tmp_path).splitlines()[2:]
+    assert rows == ["| tt | -366 | +720 | 0.548 | 1.260 |", "| ss_cold | -385 | +530 | 0.653 | 1.169 |"]
+
+
+def test_input_range_table_fails_without_a_figure(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "CORNERS", ["tt"])
+    write_range_log(tmp_path, "tt", "range_low_mv = -365.6\nrange_high_mv = 720.5\nout_min_v = 0.5476\n")
+    with pytest.raises(datasheet.MissingRun):
+        datasheet.input_range_table(tmp_path)
+
+
+@pytest.mark.parametrize("low, high", [("365.6", "720.5"), ("-365.6", "-720.5"), ("nan", "720.5")])
+def test_input_range_table_fails_on_a_range_without_vcm(tmp_path, monkeypatch, low, high):
+    monkeypatch.setattr(datasheet, "CORNERS", ["tt"])
+    write_range_log(tmp_path, "tt", f"range_low_mv = {low}\nrange_high_mv = {high}\nout_min_v = 0.5\nout_max_v = 1.2\n")
+    with pytest.raises(datasheet.MissingRun):
+        datasheet.input_range_table(tmp_path)
+
+
+def test_input_range_table_fails_on_a_missing_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "CORNERS", ["tt"])
+    with pytest.raises(datasheet.MissingRun):
+        datasheet.input_range_table(tmp_path)
