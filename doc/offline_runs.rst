@@ -399,8 +399,8 @@ the terminations need (``failures.rst``, "Gm R over temperature").
 ------------------------------
 
 ``ladder_trim_250k`` and ``ladder_noise_250k`` are the same benches with the range pin at 1 and the trim tone of the
-range, on the extracted core (``make crossings``). ``ladder_noise_250k`` was also run at tt and ss_hot, since no
-other record holds its figures.
+range, on the extracted core (``make crossings``). ``ladder_noise_250k`` was also run at tt and ss_hot before it
+joined CI with the range's noise row.
 
 .. list-table::
    :header-rows: 1

@@ -215,10 +215,14 @@ def test_passband_table_fails_on_sweeps_that_start_apart(tmp_path, monkeypatch):
         datasheet.passband_table(tmp_path)
 
 
-def write_supply_log(folder, corner, text):
-    path = folder / "supply" / "spec" / "supply" / corner
+def write_log(folder, bench, corner, text, name="run.log"):
+    path = folder / bench / "spec" / bench / corner
     path.mkdir(parents=True)
-    (path / "run.log").write_text(text)
+    (path / name).write_text(text)
+
+
+def write_supply_log(folder, corner, text):
+    write_log(folder, "supply", corner, text)
 
 
 def test_supply_current_table_gives_every_corner(tmp_path, monkeypatch):
@@ -280,9 +284,7 @@ def test_electrical_table_gives_a_lone_tt_figure_as_typical_only(tmp_path):
 
 
 def write_range_log(folder, corner, text):
-    path = folder / "ladder_dc" / "spec" / "ladder_dc" / corner
-    path.mkdir(parents=True)
-    (path / "post.log").write_text(text)
+    write_log(folder, "ladder_dc", corner, text, "post.log")
 
 
 def test_input_range_table_gives_every_corner(tmp_path, monkeypatch):

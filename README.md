@@ -37,7 +37,7 @@ carries a quarter of the signal and no DC current.
 ## Results
 
 Figures from `signoff run signoff/filter.toml` and `signoff run signoff/gyrator_core.toml`, the runs that CI makes,
-on this revision. The ladder rows simulate the gyrator core extracted from its layout (capacitance only) with the
+on commit a5cb986 (the cells and benches of this revision). The ladder rows simulate the gyrator core extracted from its layout (capacitance only) with the
 other blocks from their schematics; signoff labels such rows "met on the schematic" because those blocks are not
 drawn. Each row is the worst over the corners tt, ss_cold, ss_hot and ff_cold, or over five mismatch samples at tt
 where the row says so. The rows of the trim population take tt, ss_cold and ff_cold at 27 C and 1.80 V, as the trim
@@ -67,28 +67,30 @@ procedure does.
 | 250 kHz range: cutoff after trim, error from 250 kHz | within 12% | -6.19% | ss_hot |
 | 250 kHz range: peaking after trim | at most 0.5 dB | 0.036 dB | ss_hot |
 | 250 kHz range: shape against Butterworth, 2.5 kHz to 500 kHz | at most 1 dB | 0.31 dB | tt |
+| 250 kHz range: THD, 200 kHz, 100 mV peak | at most -40 dBc | -63.8 dBc | ff_cold |
+| 250 kHz range: output noise, 1 kHz to 1 MHz | at most 100 uV | 197.6 uV, not met (pending) | ss_hot (163.1 uV at tt) |
 | Floating inductor's series loss at 1 MHz (100/Q), drawn core | within 5% | -1.68% to +0.92% | ff_cold, ss_hot |
 
-`signoff/gyrator_core.toml` and `signoff/filter.toml` both end SIGNOFF PASS: zero DRC errors in Magic's and KLayout's
-decks, an LVS match and the inductor row at every corner for the core, and every row of the ladder, the model rows
-included, with the three planted faults caught (the bias start-up branch left open, the banks' MSB drawn with half
-its units, and a swapped gate in the core's layout). `signoff/pending` still lists the design's own open cases,
-which no row of the specification judges. The model rows come from `model/` on block parameters measured at each
-corner (`model_check`, `model_trim`), and `doc/datasheet.md` sets out the figures of this run with their sources.
+`signoff/gyrator_core.toml` ends SIGNOFF PASS: zero DRC errors in Magic's and KLayout's decks, an LVS match and the
+inductor row at every corner. `signoff/filter.toml` ends SIGNOFF OPEN, because the noise row of the 250 kHz range is
+missed at tt and ss_hot and stands on `signoff/pending`. Every other row of the ladder is met, the model rows included,
+and the three planted faults are caught (the bias start-up branch left open, the banks' MSB drawn with half its units,
+and a swapped gate in the core's layout). `signoff/pending` also lists the design's own open cases, which no row of
+the specification judges, among them the start-up, overload and power-down work that is not built yet. The model rows
+come from `model/` on block parameters measured at each corner (`model_check`, `model_trim`), and `doc/datasheet.md`
+sets out the figures of this run with their sources.
 
 Figures that no row judges, from `signoff sim` runs recorded in `doc/offline_runs.rst` (extracted core, unless the row says
 schematic):
 
 | Figure | 1 MHz range | 250 kHz range |
 |---|---|---|
-| Output noise, 1 kHz to 1 MHz, tt | see the results table | 163.1 uV (code 12) |
-| Output noise, 1 kHz to 1 MHz, ss_hot | see the results table | 197.6 uV (code 2) |
 | Output offset (out less vcm), tt, nominal and five mismatch samples | -0.49 mV; -3.73 to +4.39 mV (sigma 2.92 mV) | not run |
 | Gain from vdd to out at 1 MHz (four CI corners and ff_hot_vlow) | -42.3 to -39.9 dB, within 0.62 dB of n2 at 1 and 2 MHz | not run |
 | Buffer recovery to 1 mV after a 2 pF sampling capacitor reset to 0 V (tt, ss_cold, ff_cold; schematic) | 66, 82 and 63 ns (`buffer_kick`) | same buffer |
 
-The noise of the 250 kHz range is about twice the main range's, because the outputs' noise current is the same while
-Gm falls by four. Each range is trimmed on its own at its own tone, and at tt both trim to code 12.
+The noise of the 250 kHz range (163.1 uV at tt at code 12, 197.6 uV at ss_hot at code 2) is about twice the main
+range's, because the outputs' noise current is the same while Gm falls by four. Each range is trimmed on its own at its own tone, and at tt both trim to code 12.
 
 ![AC response at tt](doc/ladder_ac_tt.png)
 
