@@ -158,7 +158,8 @@ VDS - VDSAT in the gyrator core and cmfb, both ranges), `make linearity` (HD3 of
   Its last line is the verdict, and only SIGNOFF PASS is signed off. Whatever is not met or not built yet is listed in
   `signoff/pending`, which CI prints.
 
-`make test` takes about 6 minutes on 8 cores. It prints nothing while signoff runs the benches of the spec stage.
+`make test` takes about 16 minutes on 8 cores (15.6 minutes for `.ci/run` on commit a5cb986). It prints nothing while
+signoff runs the benches of the spec stage.
 
 ## Layout of the repository
 
