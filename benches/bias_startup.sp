@@ -6,7 +6,7 @@ Rsupply ramp vdd 10
 Vss vss 0 0
 
 * BIAS
-Xbias vdd vss gm1 gm2 cmfb buf bias
+Xbias vdd vss vdd gm1 gm2 cmfb buf bias_on bias
 Vgm1 gm1 load_gm1 0
 Vgm2 gm2 load_gm2 0
 Vcmfb cmfb load_cmfb 0

@@ -22,7 +22,7 @@ POINTS_PER_PERIOD = 512
 DECK = """Vdd vdd 0 {{vdd}}
 Vcm vcm 0 {{vcm}}
 Vrange range 0 {{vdd*{range_pin}}}
-Xbias vdd 0 ib_gm1 ib_gm2 ib_cmfb ib_buf bias
+Xbias vdd 0 vdd ib_gm1 ib_gm2 ib_cmfb ib_buf bias_on bias
 Xdcmfb ib_cmfb ib_cmfb 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xdbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -16,7 +16,7 @@ CORRELATION_LIMIT = 0.05
 SUPPLY = """Vdd vdd 0 {{vdd}}
 Vcm vcm 0 {{vcm}}
 Vrange range 0 {{vdd*{range_pin}}}
-Xbias vdd 0 ib_gm1 ib_gm2 ib_cmfb ib_buf bias
+Xbias vdd 0 vdd ib_gm1 ib_gm2 ib_cmfb ib_buf bias_on bias
 """
 
 # The transconductors' outputs and the terminations' ends are held at vcm and read as short-circuit
@@ -40,7 +40,7 @@ Vcmr cmr_drive 0 dc 0 ac 0
 * CMFB, SENSE INPUTS HELD
 Vsp sp vcm 0
 Vsn sn vcm 0
-Xcmfb sp sn vcm cmc_spare cmr_spare ib_cmfb vdd 0 cmfb
+Xcmfb sp sn vcm cmc_spare cmr_spare ib_cmfb bias_on vdd 0 cmfb
 
 * TERMINATIONS WITH THE BENCH SOURCE AND REFERENCE RESISTANCES
 Rsource vcm t_in 400
@@ -51,7 +51,7 @@ Xterm t_in t1 t2 t_vcm range vdd 0 terminations
 
 * BUFFER
 Vbuf b_in vcm dc 0 ac 1
-Xbuffer b_in b_out ib_buf vdd 0 buffer
+Xbuffer b_in b_out ib_buf vdd vdd 0 buffer
 Cload b_out 0 2p
 
 * CURRENT READOUTS, 1 V PER A
@@ -73,7 +73,7 @@ Vn2 n2 vcm 0
 Vcp cp cpn 0
 Vcn cn cpn 0
 Xcore n1 n2 cp cn cmc cmr ib_gm1 ib_gm2 range vdd 0 gyrator_core
-Xcmfb cp cn vcm cmc cmr ib_cmfb vdd 0 cmfb
+Xcmfb cp cn vcm cmc cmr ib_cmfb bias_on vdd 0 cmfb
 Xbank n1 n2 cp cn trim4 trim3 trim2 trim1 trim0 vdd 0 cap_trim
 Vtrim4 trim4 0 {{vdd*{b4}}}
 Vtrim3 trim3 0 {{vdd*{b3}}}

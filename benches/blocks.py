@@ -17,7 +17,7 @@ BANKS = ("n1", "n2", "cp", "cn")
 
 BIAS = """Vdd vdd 0 {vdd}
 Vcm vcm 0 {vcm}
-Xbias vdd 0 ib_gm1 ib_gm2 ib_cmfb ib_buf bias
+Xbias vdd 0 vdd ib_gm1 ib_gm2 ib_cmfb ib_buf bias_on bias
 Vrange range 0 {vdd*range_pin}
 """
 
@@ -74,7 +74,7 @@ echo "g_out1 = $&g_out1"
 # The sense resistors of the common-mode loop, driven differentially so that mid stays still
 SENSE = BIAS + """Vcp cp vcm dc 0 ac 0.5
 Vcn cn vcm dc 0 ac -0.5
-Xcmfb cp cn vcm cmc cmr ib_cmfb vdd 0 cmfb
+Xcmfb cp cn vcm cmc cmr ib_cmfb bias_on vdd 0 cmfb
 Xdgm1 ib_gm1 ib_gm1 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xdgm2 ib_gm2 ib_gm2 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xdbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -109,7 +109,7 @@ BUFFER = BIAS + """Xdgm1 ib_gm1 ib_gm1 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2
 Xdgm2 ib_gm2 ib_gm2 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xdcmfb ib_cmfb ib_cmfb 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Vin inp vcm dc 0 ac 1
-Xbuf inp out ib_buf vdd 0 buffer
+Xbuf inp out ib_buf vdd vdd 0 buffer
 Cload out 0 2p
 .control
 set num_threads=1

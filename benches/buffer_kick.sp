@@ -6,14 +6,14 @@ Buffer recovery from the kick of the ADC's sampling capacitor
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vcm vcm 0 {vcm}
-Xbias vdd vss load_gm1 load_gm2 load_cmfb ib_buf bias
+Xbias vdd vss vdd load_gm1 load_gm2 load_cmfb ib_buf bias_on bias
 Xload_gm1 load_gm1 load_gm1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xload_gm2 load_gm2 load_gm2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xload_cmfb load_cmfb load_cmfb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * BUFFER FROM THE n2 SOURCE IMPEDANCE
 Rsource vcm inp 20k
-Xdut inp out out ib_buf vdd vss buffer_core
+Xdut inp out out ib_buf vdd vdd vss buffer_core
 Cwire out vss 0.1p
 
 * SAMPLING CAPACITOR

@@ -4,7 +4,7 @@ Buffer noise from the n2 source impedance
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vcm vcm 0 dc {vcm} ac 1
-Xbias vdd vss load_gm1 load_gm2 load_cmfb ib_buf bias
+Xbias vdd vss vdd load_gm1 load_gm2 load_cmfb ib_buf bias_on bias
 Xload_gm1 load_gm1 load_gm1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xload_gm2 load_gm2 load_gm2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xload_cmfb load_cmfb load_cmfb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -14,7 +14,7 @@ Xload_cmfb load_cmfb load_cmfb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 a
 * The 20 kOhm source is made noiseless so that both figures hold the buffer and
 * its bias alone. Its own 18 nV/rtHz is counted with the terminations.
 Rsource vcm inp 20k noisy=0
-Xdut inp out ib_buf vdd vss buffer
+Xdut inp out ib_buf vdd vdd vss buffer
 Cload out vss 2p
 
 .control

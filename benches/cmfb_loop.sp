@@ -4,7 +4,7 @@ Vdd vdd 0 {vdd}
 Vcm vcm 0 {vcm}
 
 * BIAS
-Xbias vdd 0 ib_gm1 ib_gm2 ib_cmfb ib_buf bias
+Xbias vdd 0 vdd ib_gm1 ib_gm2 ib_cmfb ib_buf bias_on bias
 Xdbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * LADDER AROUND THE CORE
@@ -18,7 +18,7 @@ Xterm in n1 n2 vcm 0 vdd 0 terminations
 * CORE AND LOOP, BROKEN AT CMC
 * Tian's method: a voltage probe in series and a current probe at the core side.
 Xcore n1 n2 cp cn cmc_core cmr ib_gm1 ib_gm2 0 vdd 0 gyrator_core
-Xcmfb cp cn vcm cmc_fb cmr ib_cmfb vdd 0 cmfb
+Xcmfb cp cn vcm cmc_fb cmr ib_cmfb bias_on vdd 0 cmfb
 Vprobe cmc_fb cmc_core dc 0 ac 0
 Iprobe 0 cmc_core dc 0 ac 0
 

@@ -5,7 +5,7 @@ Vddg vddg 0 {vdd}
 Vcm vcm 0 {vcm}
 
 * BIAS FROM THE KIT CELL
-Xbias vdd 0 ib ib_spare1 ib_spare2 ib_spare3 bias
+Xbias vdd 0 vdd ib ib_spare1 ib_spare2 ib_spare3 bias_on bias
 Xd1 ib_spare1 ib_spare1 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xd2 ib_spare2 ib_spare2 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xd3 ib_spare3 ib_spare3 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -11,7 +11,7 @@ Vcm vcm_drive 0 {vcm}
 Rcm vcm_drive vcm 100
 
 * BIAS
-Xbias vdd 0 ib_gm1 ib_gm2 ib_cmfb ib_buf bias
+Xbias vdd 0 vdd ib_gm1 ib_gm2 ib_cmfb ib_buf bias_on bias
 Xdbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * LADDER AT THE DEFAULT CODE
@@ -23,7 +23,7 @@ Cload n2 0 0.5p
 
 .include cells/gyrator_core.spice
 Xcore n1 n2 cp cn cmc cmr ib_gm1 ib_gm2 range vdd 0 gyrator_core
-Xcmfb cp cn vcm cmc cmr ib_cmfb vdd 0 cmfb
+Xcmfb cp cn vcm cmc cmr ib_cmfb bias_on vdd 0 cmfb
 
 * DEVICE PROBES
 .save @m.xcore.xgm1.xnb.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xgm1.xnb.msky130_fd_pr__nfet_01v8[vdsat]

@@ -7,7 +7,7 @@ Vdd vdd 0 {vdd}
 Vcm vcm 0 {vcm}
 
 * BIAS
-Xbias vdd 0 ib_gm1 ib_gm2 ib_cmfb ib_buf bias
+Xbias vdd 0 vdd ib_gm1 ib_gm2 ib_cmfb ib_buf bias_on bias
 Xdbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PORTS
@@ -17,7 +17,7 @@ Vn2 n2 vcm dc 0
 
 * CORE AND LOOP
 Xcore n1 n2 cp cn cmc cmr ib_gm1 ib_gm2 range vdd 0 gyrator_core
-Xcmfb cp cn vcm cmc cmr ib_cmfb vdd 0 cmfb
+Xcmfb cp cn vcm cmc cmr ib_cmfb bias_on vdd 0 cmfb
 .include benches/banks_code11.inc
 Rrange 0 range 1k
 

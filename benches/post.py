@@ -3,6 +3,8 @@ import os
 import pathlib
 import sys
 
+import numpy as np
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from benches import runner  # noqa: E402
@@ -46,10 +48,64 @@ def buffer_kick():
     print(f"undershoot_mv = {-below * 1e3:.2f}")
 
 
+SETTLE_BAND = 1e-3
+POWERUP_EVENTS = {"supply": 0.0, "enable": 2e-6, "trim": 6e-6}   # ramp start, enable edge, trim load
+
+
+def ladder_powerup():
+    log = (runner.folder() / "run.log").read_text()
+    target = runner.printed(log, ["final_out"])["final_out"]
+    failed = []
+    for event, start in POWERUP_EVENTS.items():
+        time, out = runner.table(f"ladder_powerup_{event}.txt", 1)
+        # With uic ngspice keeps no point at 0, so an event at 0 starts from the first point.
+        try:
+            settle = measure.settling_to(time, out, max(start, time[0]), time[-1], target, SETTLE_BAND)
+        except ValueError as error:
+            print(f"{event}: no settling time, {error}")
+            failed.append(event)
+            continue
+        print(f"{event}_settle_us = {settle * 1e6:.3f}")
+    if failed:
+        sys.exit(f"ladder_powerup: no settling time after {', '.join(failed)}")
+
+
+OVERLOAD_START = 1e-6
+OVERLOAD_RELEASE = 21e-6
+
+
+def ladder_overload():
+    failed = []
+    for side in ("high", "low"):
+        time, out = runner.table(f"ladder_overload_{side}.txt", 1)
+        before = float(np.interp(OVERLOAD_START, time, out))
+        try:
+            recovery = measure.settling_to(time, out, OVERLOAD_RELEASE, time[-1], before, SETTLE_BAND)
+        except ValueError as error:
+            print(f"{side}: no recovery time, {error}")
+            failed.append(side)
+            continue
+        print(f"recovery_{side}_us = {recovery * 1e6:.3f}")
+    if failed:
+        sys.exit(f"ladder_overload: no recovery time from {', '.join(failed)}")
+
+
 FIGURES = {"buffer_kick": buffer_kick, "ladder_ac": ladder_ac, "ladder_ac_250k": ladder_ac_250k,
-           "ladder_dc": ladder_dc, "ladder_tran": ladder_tran}
+           "ladder_dc": ladder_dc,
+           "ladder_tran": ladder_tran, "ladder_powerup": ladder_powerup,
+           "ladder_overload": ladder_overload}
+
+def operating_point():
+    """Decks whose figures ngspice prints itself: only the operating point is checked."""
+
+
+FIGURES["operating_point"] = operating_point
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in FIGURES:
         sys.exit(f"usage: post.py {'|'.join(FIGURES)}")
+    try:
+        runner.check_operating_point((runner.folder() / "run.log").read_text(), "run.log")
+    except (OSError, runner.SimulationError) as error:
+        sys.exit(str(error))
     FIGURES[sys.argv[1]]()

@@ -16,6 +16,10 @@ TRIM_VDD = 1.80
 _ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                     r"no such (command|vector)|could not find|unable to open", re.I | re.M)
 
+# ngspice falls back to a transient operating point when Newton, gmin and source stepping all fail. That point
+# leaves the large-signal path of the cmfb half switched, so a run that took it gives no figure.
+_FALLBACK = re.compile(r"Transient op started", re.I)
+
 
 class SimulationError(RuntimeError):
     pass
@@ -74,7 +78,14 @@ def _simulate(name, parts):
     (folder() / f"{name}.log").write_text(log)
     if result.returncode != 0 or _ERROR.search(log):
         raise SimulationError(f"ngspice failed on {deck}; see {name}.log")
+    check_operating_point(log, f"{name}.log")
     return log
+
+
+def check_operating_point(log, where):
+    """Fails a run whose operating point came from ngspice's transient fallback."""
+    if _FALLBACK.search(log):
+        raise SimulationError(f"no dc operating point: ngspice fell back to a transient one; see {where}")
 
 
 def printed(log, names):

@@ -20,5 +20,13 @@ let n1_offset_mv = (n1_level - vcm_level)*1e3
 let n2_offset_mv = (n2_level - vcm_level)*1e3
 let out_offset_mv = (out_level - vcm_level)*1e3
 print idd_ua n1_offset_mv n2_offset_mv out_offset_mv
+
+* STANDBY, ENABLE LOW
+alterparam enable_pin=0
+reset
+tran 10n 30u 0 20n
+meas tran idd_off avg i(Vdd) from=20u to=30u
+let standby_na = -idd_off*1e9
+print standby_na
 .endc
 .end

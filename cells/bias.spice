@@ -1,4 +1,8 @@
-.subckt bias vdd vss ib_gm1 ib_gm2 ib_cmfb ib_buf
+.subckt bias vdd vss enable ib_gm1 ib_gm2 ib_cmfb ib_buf bias_on
+
+* ENABLE
+Xen_p enable_b enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ standard VT and L=0.5 for low leakage, drives only gates
+Xen_n enable_b enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * BETA MULTIPLIER
 Xn1 nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=22.5 l=12 ad=6.53 as=6.53 pd=45.58 ps=45.58 $ 5 uA at gm/ID 12; W/L = 1.875 flattens Gm R over temperature (gm_temp), 270 um^2 of gate for matching
@@ -39,8 +43,8 @@ Xp3 casc casc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=
 * Until nb rises, su is high. Xsi then pulls pc down and feeds nb, and Xsc
 * pulls the cascode gate down so the outputs can conduct. Once nb is up, Xsn
 * takes su low and both are off.
-Xspa su_mid vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.6 uA pull-up at tt
-Xspb su vss su_mid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xspa su_mid enable_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.6 uA pull-up at tt
+Xspb su enable_b su_mid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xsn su nb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2.7 times the W/L of Xn1, far above the pull-up
 Xsi pc su nb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsc casc su vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -54,6 +58,42 @@ Xo3 s3 pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 
 Xk3 ib_cmfb casc s3 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Xo4 s4 pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 Xk4 ib_buf casc s4 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* POWER-DOWN
+* With enable low every gate line goes to the rail that turns its devices off,
+* and su is held low so the start-up devices stay off without the pull-up.
+Xoff_pc pc enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ only holds gates, so the smallest leakage is taken
+Xoff_casc casc enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xoff_nb nb enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xoff_nr nr enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xoff_su su enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xoff_gm1 ib_gm1 enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off leakage below 10 pA at tt against 5 uA
+Xoff_gm2 ib_gm2 enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xoff_cmfb ib_cmfb enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xoff_buf ib_buf enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* READY
+* A copy of the loop current charges Cready once su has let go, so bias_on
+* rises only after the loop has carried its current for about a microsecond.
+* The charge stops when ready reaches vdd, and Xready_su and Xready_en empty
+* Cready while start-up runs or enable is low. The NAND output is high from
+* the first millivolts of the ramp, which holds bias_on low.
+Xready_p ready pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ an eighth of Xp1, 0.62 uA at tt
+Xready_su ready su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xready_en ready enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xcready ready vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1.0 pF
+Xnand_pa ready_b ready vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt, so ready_b follows vdd from 0.4 V of the ramp
+Xnand_pb ready_b enable vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xnand_na ready_b ready nand_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xnand_nb nand_mid enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xon_p bias_on ready_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small drain to the n-well, so the ramp couples little onto bias_on
+Xon_n bias_on ready_b vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt and wide, holds bias_on low from 0.4 V of the ramp
+
+* Below the threshold of every device the ramp reaches ready_b and bias_on
+* only through capacitance. Xcready_b lifts ready_b with vdd, and Xcon keeps
+* bias_on near vss against the junctions of Xon_p.
+Xcready_b ready_b vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 55 fF
+Xcon bias_on vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * WIRE LOADS
 Cw_nb nb vss 5f $ 30 um of met1

@@ -1,3 +1,3 @@
-.subckt buffer inp out ibias vdd vss
-Xcore inp out out ibias vdd vss buffer_core
+.subckt buffer inp out ibias enable vdd vss
+Xcore inp out out ibias enable vdd vss buffer_core
 .ends

@@ -1,4 +1,4 @@
-.subckt buffer_core inp inn out ibias vdd vss
+.subckt buffer_core inp inn out ibias enable vdd vss
 
 * BIAS
 Xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA, tt_27 L=2 gm/ID 13: 1.37 uA/um
@@ -51,6 +51,15 @@ Xsource out pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=112 l=4 ad=32.48 as=32.4
 * MILLER COMPENSATION
 Xcc comp out sky130_fd_pr__cap_mim_m3_1 w=27.75 l=27.75 $ 1.6 pF
 Xrz first comp vss sky130_fd_pr__res_high_po_0p35 l=2.25 $ 3.2 kOhm, zero near the output pole
+
+* POWER-DOWN
+* With enable low both output devices are held off, so out is left to the
+* load. The switches sit on pgate and first, each with well under 1 fF of
+* junction, and leave the Miller loop and the folding nodes alone.
+Xen_p enable_b enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ standard VT and L=0.5 for low leakage, drives only gates
+Xen_n enable_b enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xoff_source pgate enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xoff_drive first enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * WIRE LOADS
 Cw_first first vss 5f $ 30 um of met1

@@ -1,13 +1,13 @@
-.subckt ladder_filter in out vcm trim4 trim3 trim2 trim1 trim0 range vdd vss
+.subckt ladder_filter in out vcm trim4 trim3 trim2 trim1 trim0 range enable vdd vss
 * LADDER
 Xterm in n1 n2 vcm range vdd vss terminations
 Xbank n1 n2 cp cn trim4 trim3 trim2 trim1 trim0 vdd vss cap_trim
 Xgyrator n1 n2 cp cn cmc cmr ib_gm1 ib_gm2 range vdd vss gyrator_core
-Xcmfb cp cn vcm cmc cmr ib_cmfb vdd vss cmfb
+Xcmfb cp cn vcm cmc cmr ib_cmfb bias_on vdd vss cmfb
 
 * BIAS AND OUTPUT
-Xbias vdd vss ib_gm1 ib_gm2 ib_cmfb ib_buf bias
-Xbuffer n2 out ib_buf vdd vss buffer
+Xbias vdd vss enable ib_gm1 ib_gm2 ib_cmfb ib_buf bias_on bias
+Xbuffer n2 out ib_buf enable vdd vss buffer
 
 * WIRE LOADS BETWEEN BLOCKS
 Cw_in in vss 15f     $ 150 um of met2 from the pin to Rs

@@ -101,3 +101,13 @@ def test_printed_reads_each_name():
 def test_printed_fails_on_missing_repeated_or_garbled(log):
     with pytest.raises(runner.SimulationError):
         runner.printed(log, ["gm1_real", "g_out1"])
+
+
+def test_operating_point_from_newton_passes():
+    runner.check_operating_point("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n", "x")
+
+
+def test_operating_point_from_the_transient_fallback_fails():
+    log = "Warning: Dynamic gmin stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
+    with pytest.raises(runner.SimulationError):
+        runner.check_operating_point(log, "x")
