@@ -62,9 +62,9 @@ crossings: $(VENV)/done cells gds
 
 # DATASHEET
 # After make test: the curves and tables of doc/datasheet.md from that run of signoff/filter.toml, with the step
-# response, supply rejection, stopband to 100 MHz, input range and the buffer's recovery from a sampling kick, which
-# no row judges, run here. CI runs ladder_ac and supply at tt only, as their rows ask, so both are run again at every
-# corner.
+# response, supply rejection, stopband to 100 MHz, input range, the overload recovery of the 250 kHz range, the
+# standby leakage at ff and 125 C and the buffer's recovery from a sampling kick, which no row judges, run here.
+# CI runs ladder_ac and supply at tt only, as their rows ask, so both are run again at every corner.
 datasheet: $(VENV)/done cells gds
 	@test -f build/signoff/filter/spec/values.csv || { echo "run make test first: build/signoff/filter/spec is missing"; exit 1; }
 	signoff sim benches/offline.toml ladder_step --corner tt --samples 0 --out build/datasheet/ladder_step
@@ -74,8 +74,10 @@ datasheet: $(VENV)/done cells gds
 	signoff sim benches/offline.toml supply --corner tt,ss_cold,ss_hot,ff_cold --samples 0 --out build/datasheet/supply
 	signoff sim benches/offline.toml ladder_stopband --corner tt --samples 0 --out build/datasheet/ladder_stopband
 	signoff sim benches/offline.toml ladder_dc --corner tt,ss_cold,ss_hot,ff_cold --samples 0 --out build/datasheet/ladder_dc
+	signoff sim benches/offline.toml ladder_overload_250k --corner tt,ss_cold,ss_hot,ff_cold --at range_pin=1 --at window=120u --samples 0 --out build/datasheet/ladder_overload_250k
+	signoff sim benches/offline.toml supply --corner ff_hot_vlow,ff_hot_vhigh --samples 0 --out build/datasheet/supply_hot
 	$(PYTHON) tools/datasheet.py --spec build/signoff/filter/spec --offline build/datasheet \
-	  --run "the signoff run of signoff/filter.toml by make test, and the ladder_step, supply_rejection, buffer_kick, ladder_ac, supply, ladder_stopband and ladder_dc runs of make datasheet, all on commit $$(git rev-parse --short HEAD) with $$(git status --porcelain --untracked-files=no | wc -l) files changed" 
+	  --run "the signoff run of signoff/filter.toml by make test, and the ladder_step, supply_rejection, buffer_kick, ladder_ac, supply, ladder_stopband, ladder_dc, 250 kHz ladder_overload and ff 125 C supply runs of make datasheet, all on commit $$(git rev-parse --short HEAD) with $$(git status --porcelain --untracked-files=no | wc -l) files changed" 
 
 clean:
 	rm -rf build

@@ -5,7 +5,10 @@ The plan was reviewed twice before the circuits were drawn up, by reading the sp
 cases through them by hand. The first review gave the twelve findings below, the second added three more (13 to 15).
 A third review, of the 250 kHz range and the drawn core, gave findings 16 to 19, and the first run of the range gave
 finding 20. A fourth review, of the folded-cascode buffer and the larger bias core, gave findings 21 to
-24.
+24. A fifth review ran the landed design through power-up, overload and the input range and read the plan for the
+large-signal common-mode path, and gave findings 25 to 27, 32 and 33. Findings 35 to 37 came from transients of the
+first cut of that path and of a trial of its fix. Findings 28 to 31 and 34 concern the noise and offset of the
+250 kHz range and are not built yet.
 Every fix is in the cells and benches of this repository. The last column names the test or run that covers the
 case, and what it showed on the schematic is in ``doc/failures.rst`` and in the results table of the README.
 
@@ -167,3 +170,67 @@ case, and what it showed on the schematic is in ``doc/failures.rst`` and in the 
      - low
      - The patch was remade against the present cell, and its header and the failure notes corrected.
      - the faults check of ``signoff run signoff/filter.toml``
+   * - 25
+     - After a 1 us supply ramp with the trim pins set and the input 0.2 V above vcm, out was 11 to 18 mV off until
+       about 50 us and within 1 mV only after 69 to 110 us. cp and cn start at 0 V and the common-mode loop could
+       only sink.
+     - high
+     - A large-signal path on cp and cn (12 uA sinks and 10 to 12.5 uA sources switched by current comparisons),
+       precharge of cp, cn and mid to vcm and of cmr to cmc until bias_on, and a cmr follower. Out settles in 4.8 to
+       8.0 us after the ramp, 3.5 to 5.8 us after enable and 2.1 to 3.8 us after a late trim load.
+     - ``ladder_powerup`` at every corner (rows powerup_settle, enable_settle, trim_load_settle)
+   * - 26
+     - With in held at 1.8 V for 20 us at ss_cold, cmc fell to 0.03 V and cmr to 0.30 V, and out needed 61 to 74 us
+       to return within 1 mV.
+     - high
+     - The same path, with the cmr follower switched on by a comparison of cmc and cmr and held on by an RC. Out
+       returns in 2.3 to 7.1 us from either rail in the 1 MHz range. The 250 kHz range is reported, 8.8 to 43 us.
+     - ``ladder_overload`` at every corner (rows overload_recovery_high and overload_recovery_low); the 250 kHz
+       range in ``make datasheet``
+   * - 27
+     - At ss_cold out clamps at 0.653 and 1.169 V and is linear within 1 mV only from -0.385 to +0.53 V of input,
+       and no document stated an input range.
+     - medium
+     - No change to the circuit. The datasheet gives the linear range and the clamp levels at every corner.
+     - ``ladder_dc`` in ``make datasheet``
+   * - 32
+     - Anti-parallel diodes across cmr's 4 MOhm pass picoamperes at 0.2 V, and a ready signal from the bias alone
+       releases at about 3 us with cmr near 0.25 V, which leaves a 60 us tail.
+     - high
+     - cmr is held at cmc through a transmission gate until bias_on, and afterwards driven by a unity follower of
+       cmc when the two part. At release cmr - cmc is -0.4 mV at tt and -1.8 mV at ss_hot. The release level is the
+       bias's alone: one that also waited for the windows would precharge the ladder again in every overload, and
+       the plan allows no latch.
+     - ``ladder_powerup`` prints release_us, release_gap_mv and release_cm_mv at every corner
+   * - 33
+     - A smooth class AB common-mode stage that gives 10 uA at 0.1 V of error carries at least 1.2 uA at zero error at
+       125 C, three times what the small-signal loop can correct upward.
+     - medium
+     - Windows built by comparing a finger of the error pair's load with fixed sinks, each driving its switches at
+       VGS within 0.1 V of zero inside the window. The switched sources pass 26 pA at ss_hot. The noise stays at
+       70.27 uV at tt and 89.3 uV at ss_hot, and the loop's phase margin at 78.4 degrees or more.
+     - ``ladder_overload`` (row switched_source_leakage), ``ladder_noise`` and ``cmfb_loop`` at every corner where
+       they run
+   * - 35
+     - During an overload from vss at tt the cp, cn common mode moves only 15 mV while cmc falls 229 mV and cmr
+       113 mV, so a window on the cp, cn common mode never fires and cmr returns with its 16 us time constant.
+     - high
+     - The cmr follower's own comparison of cmc and cmr trips near 10 mV and holds the follower on for several
+       microseconds, so cmr ends within the follower's offset of cmc. ``ladder_overload`` prints cmr - cmc 5 us
+       after release (6.2 and 8.5 mV at tt).
+     - ``ladder_overload`` at every corner
+   * - 36
+     - The first cut of the large-signal path put comparators with a latch and hysteresis inside the loops through
+       cp, cn and cmr, and ngspice found no DC operating point at tt, ss_cold and ss_hot.
+     - high
+     - No latch, hysteresis or logic gate inside those loops. Every comparison is of currents, monotone and
+       continuous, and the only logic gate inverts bias_on, which the bias holds at a rail at the operating point.
+       The runners fail any run whose log shows the transient fallback.
+     - every ladder bench of ``signoff run signoff/filter.toml``; ``tests/test_runner.py``
+   * - 37
+     - With the cp, cn path in, a cmr follower that lets go 38 to 55 mV from cmc left power-up at 34 to 51 us, and
+       the loop's own swing (cmc from 0 to 1.14 V and back with a time constant near 5 us) added more.
+     - high
+     - The follower is held on after its comparison closes, and cp, cn and mid are precharged, so the loop starts
+       near balance. cmr's low-pass and the noise are unchanged.
+     - ``ladder_powerup`` at every corner

@@ -388,4 +388,53 @@ corner. The likely cause is that gmin stepping hangs a conductance on every node
 homotopy path. The loops through the logic (window to sources to cp and cn, replica window to hold timer to follower
 to cmr) then switch on and off while the solver steps, with folds from the latch and the hysteresis. The next cut
 must keep the comparators from reacting to such offsets on the way, or keep the sources and the cmr drive out of the
-DC feedback in some other way. The path stays open on ``signoff/pending``.
+DC feedback in some other way.
+
+The fix keeps every latch, hysteresis and logic gate out of the loops that the operating point solves, and builds each
+window by comparing currents, which is monotone and continuous:
+
+- The cp, cn path compares one finger of the error pair's load d1 with fixed sinks. A node rises once d1 carries
+  about 74% of the tail and switches 12 uA sinks onto cp and cn, and another falls once d1 carries less than about
+  42% and switches in copies of d2. Inside the window both nodes sit within 0.1 V of their rails.
+- cmr is driven by a unity follower from cmc whose tail is switched by a hold node. A comparison of cmc and cmr
+  charges the hold node once they are about 10 mV apart, and it decays over several microseconds, so the follower
+  leaves cmr within its own offset of cmc.
+- cp, cn, the sense node mid and cmr are precharged (cp, cn and mid to vcm, cmr to cmc) until the bias reports
+  bias_on, a level that an RC in the bias gives about a microsecond after the loop conducts. The release is that
+  level alone. A release that also waited for the windows would precharge the ladder again during every overload,
+  since the plan allows no latch to remember that it was released once.
+
+With this cell every ladder bench solves its operating point by Newton or gmin stepping at the four corners (the
+CI run of ``signoff run signoff/filter.toml``), and the runners now fail a run whose log shows ngspice's transient
+fallback.
+
+Large-signal path while it was drawn
+------------------------------------
+
+Figures are from power-up and overload transients of the whole ladder (extracted core, other blocks from their
+schematics) at the four sign-off corners.
+
+- The first comparison used a quarter-width copy of the 17 um PMOS load and a 4 um sink against the 10 um bias
+  diode. At ss_cold the copy carried 38% more than a quarter and the sink 13% less than planned, so the comparison
+  node sat at 0.61 V at the operating point and its sink switch passed 63 nA. The loads are now four fingers of
+  4.25 um and the copies single fingers of the same size. The node sits at 62 to 88 mV and the switches leak 26 pA at
+  ss_hot.
+- Without precharge, cp and cn rose from 0 V through the sources and then overshot by 0.17 V, while the sense node
+  mid lagged the true common mode through the RC of the 6.6 MOhm sense strings. The loop saw no error, cmc swung to
+  1.2 V and settled with a time constant near 5 us. Out settled to 1 mV after 14 to 38 us. Precharging cp, cn and mid
+  to vcm and cmr to cmc until bias_on brought this to 4.8 to 8.0 us.
+- The follower's tail switch first sat between the pair and the tail device, and the hold node, charged through an
+  NMOS source follower, reaches only about 1 V. The switch then left the tail in triode and the follower barely
+  conducted. The switch now sits below the tail device, where 0.6 V on its gate suffices.
+- A comparison that tripped at 3/4 of the detector's tail (about 40 mV) let cmr stay 20 to 60 mV from cmc, and
+  out settled after 20 us at tt in an overload from vss. At 56% of the tail (about 10 mV) with a slower hold the
+  recovery at tt is 3.1 us.
+- At ss_cold, cm sat at -45 mV during an overload and the sources tripped only below about 35% of the tail in d1,
+  so cm returned slowly and cmc stayed near 0 V for 2 to 3 us after release. The recovery was 9.6 us. A source
+  threshold of about 42% brought it to 7.0 to 7.1 us.
+- Idle current rose from 318 to 328 uA at tt with the comparisons and the detector. The detector's tail and
+  thresholds moved to L = 8 um fingers at half the current, which gives 324.8 uA.
+- The overload bench first held the trim, range and enable pins at 0 V at the start of its transient, so the
+  transient began from a disabled operating point and measured a power-up. Benches that start from an operating
+  point now hold the pins at their levels from t = 0.
+

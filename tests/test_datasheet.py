@@ -315,3 +315,175 @@ def test_input_range_table_fails_on_a_missing_run(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet, "CORNERS", ["tt"])
     with pytest.raises(datasheet.MissingRun):
         datasheet.input_range_table(tmp_path)
+
+
+OWN = ('include = "limits.toml"\n\n[[spec]]\nname = "overload_recovery_low"\nfigure = "ladder_overload.recovery_low_us"\n'
+       'max = 10.0\nunit = "us"\nabout = "Recovery from vss"\n\n'
+       '[[spec]]\nname = "enable_settle"\nfigure = "ladder_powerup.enable_settle_us"\nmax = 10.0\nunit = "us"\n'
+       'about = "Settling after enable"\n')
+
+
+def test_electrical_table_gives_our_own_rows_after_the_locked_rows_in_file_order(tmp_path):
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    (tmp_path / "own.toml").write_text(OWN)
+    spec_run(tmp_path / "spec", [("enable_settle", "tt", 4.434), ("enable_settle", "ss_hot", 6.2),
+                                 ("peaking", "tt", 0.01), ("buffer_pm", "tt", 67.2),
+                                 ("overload_recovery_low", "ff_cold", 1.7), ("overload_recovery_low", "tt", 2.94)])
+    rows = datasheet.electrical_table(tmp_path / "spec", tmp_path / "limits.toml", tmp_path / "own.toml").splitlines()
+    assert [row.split(" | ")[0] for row in rows[2:]] == ["| Peaking", "| Margin", "| Recovery from vss",
+                                                          "| Settling after enable"]
+    assert rows[4] == "| Recovery from vss | 1.7 | 2.94 | 2.94 | dB | at most 10 | extracted core |"
+    assert rows[5] == "| Settling after enable | 4.434 | 4.434 | 6.2 | dB | at most 10 | extracted core |"
+
+
+def test_electrical_table_fails_on_an_own_row_that_the_run_lacks(tmp_path):
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    (tmp_path / "own.toml").write_text(OWN)
+    spec_run(tmp_path / "spec", [("peaking", "tt", 0.01), ("buffer_pm", "tt", 67.2), ("overload_recovery_low", "tt", 2.94)])
+    with pytest.raises(datasheet.MissingRun, match="enable_settle"):
+        datasheet.electrical_table(tmp_path / "spec", tmp_path / "limits.toml", tmp_path / "own.toml")
+
+
+def test_electrical_table_fails_on_a_row_named_in_both_files(tmp_path):
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    (tmp_path / "own.toml").write_text(LIMITS.replace('"Peaking"', '"Peaking again"'))
+    spec_run(tmp_path / "spec", [("peaking", "tt", 0.01), ("buffer_pm", "tt", 67.2)])
+    with pytest.raises(datasheet.MissingRun):
+        datasheet.electrical_table(tmp_path / "spec", tmp_path / "limits.toml", tmp_path / "own.toml")
+
+
+# START-UP AND OVERLOAD
+
+def write_powerup(folder, corner, release=(2.7148, -0.41887, 1.4844), settles=(5.748, 4.434, 2.139)):
+    path = folder / "ladder_powerup" / corner
+    path.mkdir(parents=True)
+    # ngspice's own measure lines sit among the echoes and are not read.
+    (path / "run.log").write_text("final_out = 1.1003\nrelease_at          =  2.714724e-06\n"
+                                  f"release_us = {release[0]}\nrelease_gap_mv = {release[1]}\n"
+                                  f"release_cm_mv = {release[2]}\n")
+    (path / "post.log").write_text(f"supply_settle_us = {settles[0]}\nenable_settle_us = {settles[1]}\n"
+                                   f"trim_settle_us = {settles[2]}\n")
+
+
+def write_overload(folder, corner, high=3.09, low=2.94):
+    path = folder / "ladder_overload" / corner
+    path.mkdir(parents=True)
+    (path / "post.log").write_text(f"recovery_high_us = {high}\nrecovery_low_us = {low}\n")
+
+
+def test_startup_table_puts_each_figure_in_its_column(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "CORNERS", ["tt", "ss_hot"])
+    write_powerup(tmp_path, "tt")
+    write_overload(tmp_path, "tt")
+    write_powerup(tmp_path, "ss_hot", (4.105, 0.732, -2.25), (7.91, 6.02, 3.316))
+    write_overload(tmp_path, "ss_hot", 2.263, 4.36)
+    rows = datasheet.startup_table(tmp_path).splitlines()
+    assert len(rows[0].split("|")) == len(rows[1].split("|")) == len(rows[2].split("|"))
+    assert rows[2:] == ["| tt | 2.71 | -0.42 | +1.48 | 5.75 | 4.43 | 2.14 | 3.09 | 2.94 |",
+                        "| ss_hot | 4.11 | +0.73 | -2.25 | 7.91 | 6.02 | 3.32 | 2.26 | 4.36 |"]
+
+
+@pytest.mark.parametrize("bench, log, name", [("ladder_powerup", "run.log", "release_gap_mv"),
+                                              ("ladder_powerup", "post.log", "trim_settle_us"),
+                                              ("ladder_overload", "post.log", "recovery_low_us")])
+def test_startup_table_fails_without_a_figure(tmp_path, monkeypatch, bench, log, name):
+    monkeypatch.setattr(datasheet, "CORNERS", ["tt"])
+    write_powerup(tmp_path, "tt")
+    write_overload(tmp_path, "tt")
+    path = tmp_path / bench / "tt" / log
+    path.write_text("".join(line + "\n" for line in path.read_text().splitlines() if not line.startswith(name)))
+    with pytest.raises(datasheet.MissingRun, match=name):
+        datasheet.startup_table(tmp_path)
+
+
+def test_startup_table_fails_when_the_settling_was_not_found(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "CORNERS", ["tt"])
+    write_powerup(tmp_path, "tt")
+    write_overload(tmp_path, "tt")
+    (tmp_path / "ladder_powerup" / "tt" / "post.log").write_text(
+        "supply_settle_us = 5.748\nenable: no settling time, out never stays within 1 mV\ntrim_settle_us = 2.139\n")
+    with pytest.raises(datasheet.MissingRun):
+        datasheet.startup_table(tmp_path)
+
+
+@pytest.mark.parametrize("missing", ["ladder_powerup", "ladder_overload"])
+def test_startup_table_fails_on_a_missing_run(tmp_path, monkeypatch, missing):
+    monkeypatch.setattr(datasheet, "CORNERS", ["tt"])
+    if missing != "ladder_powerup":
+        write_powerup(tmp_path, "tt")
+    if missing != "ladder_overload":
+        write_overload(tmp_path, "tt")
+    with pytest.raises(datasheet.MissingRun):
+        datasheet.startup_table(tmp_path)
+
+
+def write_overload_250k(folder, corner, text):
+    path = folder / "ladder_overload_250k" / "spec" / "ladder_overload_250k" / f"{corner}_range_pin_1.0_window_120u"
+    path.mkdir(parents=True)
+    (path / "post.log").write_text(text)
+
+
+def test_overload_250k_table_gives_vdd_then_vss(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "CORNERS", ["tt", "ff_cold"])
+    write_overload_250k(tmp_path, "tt", "recovery_high_us = 11.482\nrecovery_low_us = 9.716\n")
+    write_overload_250k(tmp_path, "ff_cold", "recovery_low_us = 7.05\nrecovery_high_us = 8.377\n")
+    rows = datasheet.overload_250k_table(tmp_path).splitlines()
+    assert rows[0] == "| Corner | Recovery from vdd (us) | Recovery from vss (us) |"
+    assert rows[2:] == ["| tt | 11.48 | 9.72 |", "| ff_cold | 8.38 | 7.05 |"]
+
+
+def test_overload_250k_table_fails_without_a_recovery(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "CORNERS", ["tt"])
+    write_overload_250k(tmp_path, "tt", "low: no recovery time, out never stays within 1 mV\n"
+                                        "recovery_high_us = 11.482\n")
+    with pytest.raises(datasheet.MissingRun, match="recovery_low_us"):
+        datasheet.overload_250k_table(tmp_path)
+
+
+def test_overload_250k_table_fails_on_a_missing_corner(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "CORNERS", ["tt", "ss_cold"])
+    write_overload_250k(tmp_path, "tt", "recovery_high_us = 11.482\nrecovery_low_us = 9.716\n")
+    with pytest.raises(datasheet.MissingRun):
+        datasheet.overload_250k_table(tmp_path)
+
+
+# STANDBY
+
+def standby_log(current):
+    """The end of a supply run as ngspice writes it: its measure line, then the print of the current in nA."""
+    return ("out_offset_mv = -4.955000000e-01\nReset re-loads circuit * run at tt, 1.8 v, 27 c\n\n"
+            "No. of Data Rows : 1535\n"
+            f"idd_off             =  -{current * 1e-9:e} from=  2.000000e-05 to=  3.000000e-05\n"
+            f"standby_na = {current:.10e}\nNote: Simulation executed from .control section \n")
+
+
+def write_standby(folder, currents):
+    for corner, current in currents.items():
+        path = folder / ("supply_hot" if corner in datasheet.HOT_CORNERS else "supply") / "spec" / "supply" / corner
+        path.mkdir(parents=True)
+        (path / "run.log").write_text(standby_log(current))
+
+
+def test_standby_table_gives_the_sign_off_corners_then_the_hot_ones(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "CORNERS", ["tt", "ss_cold"])
+    write_standby(tmp_path, {"tt": 0.9943628, "ss_cold": 0.012345, "ff_hot_vlow": 150.0, "ff_hot_vhigh": 1234.5})
+    rows = datasheet.standby_table(tmp_path).splitlines()
+    assert rows[0] == "| Corner | Supply current, enable low (nA) |"
+    assert rows[2:] == ["| tt | 0.994 |", "| ss_cold | 0.0123 |", "| ff, 1.62 V, 125 C | 150 |",
+                        "| ff, 1.98 V, 125 C | 1230 |"]
+
+
+def test_standby_table_fails_without_a_hot_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "CORNERS", ["tt"])
+    write_standby(tmp_path, {"tt": 0.99, "ff_hot_vlow": 150.0})
+    with pytest.raises(datasheet.MissingRun, match="ff_hot_vhigh"):
+        datasheet.standby_table(tmp_path)
+
+
+@pytest.mark.parametrize("text", ["idd_ua = 3.2481320000e+02\n", "standby_na = nan\n"])
+def test_standby_table_fails_without_a_standby_current(tmp_path, monkeypatch, text):
+    monkeypatch.setattr(datasheet, "CORNERS", ["tt"])
+    write_standby(tmp_path, {"ff_hot_vlow": 150.0, "ff_hot_vhigh": 1234.5})
+    write_supply_log(tmp_path, "tt", text)
+    with pytest.raises(datasheet.MissingRun):
+        datasheet.standby_table(tmp_path)
