@@ -50,44 +50,41 @@ def buffer_kick():
 
 SETTLE_BAND = 1e-3
 POWERUP_EVENTS = {"supply": 0.0, "enable": 2e-6, "trim": 6e-6}   # ramp start, enable edge, trim load
-
-
-def ladder_powerup():
-    log = (runner.folder() / "run.log").read_text()
-    target = runner.printed(log, ["final_out"])["final_out"]
-    failed = []
-    for event, start in POWERUP_EVENTS.items():
-        time, out = runner.table(f"ladder_powerup_{event}.txt", 1)
-        # With uic ngspice keeps no point at 0, so an event at 0 starts from the first point.
-        try:
-            settle = measure.settling_to(time, out, max(start, time[0]), time[-1], target, SETTLE_BAND)
-        except ValueError as error:
-            print(f"{event}: no settling time, {error}")
-            failed.append(event)
-            continue
-        print(f"{event}_settle_us = {settle * 1e6:.3f}")
-    if failed:
-        sys.exit(f"ladder_powerup: no settling time after {', '.join(failed)}")
-
-
 OVERLOAD_START = 1e-6
 OVERLOAD_RELEASE = 21e-6
 
 
-def ladder_overload():
+def _settling_figures(bench, cases):
+    """Prints each case's time to stay within 1 mV of its target, given as (name, file, start, target)."""
     failed = []
-    for side in ("high", "low"):
-        time, out = runner.table(f"ladder_overload_{side}.txt", 1)
-        before = float(np.interp(OVERLOAD_START, time, out))
+    for name, file, start, target in cases:
+        time, out = runner.table(file, 1)
+        # With uic ngspice keeps no point at 0, so an event at 0 starts from the first point.
+        start = max(start, time[0])
         try:
-            recovery = measure.settling_to(time, out, OVERLOAD_RELEASE, time[-1], before, SETTLE_BAND)
+            settle = measure.settling_to(time, out, start, time[-1], target(time, out), SETTLE_BAND)
         except ValueError as error:
-            print(f"{side}: no recovery time, {error}")
-            failed.append(side)
+            print(f"{name}: no settling time, {error}")
+            failed.append(name)
             continue
-        print(f"recovery_{side}_us = {recovery * 1e6:.3f}")
+        print(f"{name} = {settle * 1e6:.3f}")
     if failed:
-        sys.exit(f"ladder_overload: no recovery time from {', '.join(failed)}")
+        sys.exit(f"{bench}: no settling time for {', '.join(failed)}")
+
+
+def ladder_powerup():
+    log = (runner.folder() / "run.log").read_text()
+    final = runner.printed(log, ["final_out"])["final_out"]
+    _settling_figures("ladder_powerup", [(f"{event}_settle_us", f"ladder_powerup_{event}.txt", start,
+                                          lambda time, out: final) for event, start in POWERUP_EVENTS.items()])
+
+
+def ladder_overload():
+    def before(time, out):
+        return float(np.interp(OVERLOAD_START, time, out))
+
+    _settling_figures("ladder_overload", [(f"recovery_{side}_us", f"ladder_overload_{side}.txt", OVERLOAD_RELEASE,
+                                           before) for side in ("high", "low")])
 
 
 FIGURES = {"buffer_kick": buffer_kick, "ladder_ac": ladder_ac, "ladder_ac_250k": ladder_ac_250k,
