@@ -177,7 +177,7 @@ case, and what it showed on the schematic is in ``doc/failures.rst`` and in the 
      - high
      - A large-signal path on cp and cn (12 uA sinks and 10 to 12.5 uA sources switched by current comparisons),
        precharge of cp, cn and mid to vcm and of cmr to cmc until bias_on, and a cmr follower. Out settles in 4.8 to
-       8.0 us after the ramp, 3.5 to 5.8 us after enable and 2.1 to 3.8 us after a late trim load.
+       7.8 us after the ramp, 3.5 to 4.4 us after enable and 2.0 to 3.9 us after a late trim load.
      - ``ladder_powerup`` at every corner (rows powerup_settle, enable_settle, trim_load_settle)
    * - 26
      - With in held at 1.8 V for 20 us at ss_cold, cmc fell to 0.03 V and cmr to 0.30 V, and out needed 61 to 74 us
@@ -208,7 +208,7 @@ case, and what it showed on the schematic is in ``doc/failures.rst`` and in the 
      - medium
      - Windows built by comparing a finger of the error pair's load with fixed sinks, each driving its switches at
        VGS within 0.1 V of zero inside the window. The switched sources pass 26 pA at ss_hot. The noise stays at
-       70.27 uV at tt and 89.3 uV at ss_hot, and the loop's phase margin at 78.4 degrees or more.
+       70.27 uV at tt and 89.3 uV at ss_hot, and the loop's phase margin is 76.8 degrees or more.
      - ``ladder_overload`` (row switched_source_leakage), ``ladder_noise`` and ``cmfb_loop`` at every corner where
        they run
    * - 35

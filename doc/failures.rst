@@ -412,7 +412,8 @@ Large-signal path while it was drawn
 ------------------------------------
 
 Figures are from power-up and overload transients of the whole ladder (extracted core, other blocks from their
-schematics) at the four sign-off corners.
+schematics) at the four sign-off corners, run with ``signoff sim`` while the cell was drawn. The final figures are
+those of the CI run of ``signoff run signoff/filter.toml``.
 
 - The first comparison used a quarter-width copy of the 17 um PMOS load and a 4 um sink against the 10 um bias
   diode. At ss_cold the copy carried 38% more than a quarter and the sink 13% less than planned, so the comparison
@@ -422,7 +423,7 @@ schematics) at the four sign-off corners.
 - Without precharge, cp and cn rose from 0 V through the sources and then overshot by 0.17 V, while the sense node
   mid lagged the true common mode through the RC of the 6.6 MOhm sense strings. The loop saw no error, cmc swung to
   1.2 V and settled with a time constant near 5 us. Out settled to 1 mV after 14 to 38 us. Precharging cp, cn and mid
-  to vcm and cmr to cmc until bias_on brought this to 4.8 to 8.0 us.
+  to vcm and cmr to cmc until bias_on brought this to 4.8 to 7.8 us.
 - The follower's tail switch first sat between the pair and the tail device, and the hold node, charged through an
   NMOS source follower, reaches only about 1 V. The switch then left the tail in triode and the follower barely
   conducted. The switch now sits below the tail device, where 0.6 V on its gate suffices.
@@ -431,7 +432,7 @@ schematics) at the four sign-off corners.
   recovery at tt is 3.1 us.
 - At ss_cold, cm sat at -45 mV during an overload and the sources tripped only below about 35% of the tail in d1,
   so cm returned slowly and cmc stayed near 0 V for 2 to 3 us after release. The recovery was 9.6 us. A source
-  threshold of about 42% brought it to 7.0 to 7.1 us.
+  threshold of about 42% brought it to 6.9 to 7.1 us.
 - Idle current rose from 318 to 328 uA at tt with the comparisons and the detector. The detector's tail and
   thresholds moved to L = 8 um fingers at half the current, which gives 324.8 uA.
 - The overload bench first held the trim, range and enable pins at 0 V at the start of its transient, so the

@@ -655,8 +655,9 @@ Buffer recovery from a sampling kick
 ``buffer_kick`` drives the buffer from 20 kOhm at vcm, as n2 does, resets a 2 pF capacitor to 0, 0.8 or 1.62 V and
 switches it onto out at 2 us through a transmission gate of about 200 Ohm. It reads the time until out stays within
 1 mV of its final value, and the largest excursions. It runs the bias and buffer from their schematics. It was run on
-commit 7f99f5d (``signoff sim benches/offline.toml buffer_kick --corner tt,ss_cold,ff_cold --at preset=0,0.8,1.62``);
-the bias and buffer have not changed since. The buffer of commit 3a85b04 was run the same way on a copy.
+commit 7f99f5d (``signoff sim benches/offline.toml buffer_kick --corner tt,ss_cold,ff_cold --at preset=0,0.8,1.62``).
+The bias and buffer have since gained their enable devices, which sit on gate nodes only, and this table was not run
+again on them; ``make datasheet`` runs the kick on the present cells. The buffer of commit 3a85b04 was run the same way on a copy.
 
 .. list-table::
    :header-rows: 1
@@ -684,3 +685,56 @@ the bias and buffer have not changed since. The buffer of commit 3a85b04 was run
 
 From 0 V out first falls by about 0.73 V and then overshoots its final value by 134 to 181 mV. ss_hot was not run
 here; ``make datasheet`` runs all four CI corners.
+
+Start-up, overload and standby
+------------------------------
+
+These runs take the cells of commit 1d9da24, with the large-signal common-mode path, the precharge and the enable
+pin. ``ladder_powerup`` and ``ladder_overload`` are the CI benches (extracted core, other blocks from their
+schematics).
+
+At the three crossings (``signoff sim benches/offline.toml ladder_powerup ladder_overload --corner
+ss_cold_plow,ff_hot_vlow,ff_phigh --samples 0``) every figure holds the 10 us of the rows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Settled after the ramp (us)
+     - After enable (us)
+     - After the trim load (us)
+     - Recovery from vdd / vss (us)
+     - Switch leakage (nA)
+   * - ss_cold_plow
+     - 5.56
+     - 3.89
+     - 2.22
+     - 4.63 / 4.69
+     - 0.0000003
+   * - ff_hot_vlow
+     - 5.12
+     - 2.98
+     - 1.80
+     - 1.93 / 3.74
+     - 0.069
+   * - ff_phigh
+     - 6.82
+     - 4.43
+     - 1.97
+     - 4.29 / 4.02
+     - 0.0004
+
+Over five mismatch samples at tt (``--corner tt --samples 5``) the settling after the ramp reads 5.57 to 6.46 us,
+after enable 3.47 to 4.55 us, after the trim load 1.60 to 2.51 us, and the recovery 2.79 to 3.14 us from vdd and
+2.85 to 3.14 us from vss. cmr - cmc at release is -0.49 to +0.42 mV, and 5 us after the release of an overload
+it is 1.4 to 10.0 mV. The switches leak at most 0.36 pA.
+
+With ``enable`` low the supply current at ff and 125 C (``signoff sim benches/offline.toml supply --corner
+ff_hot_vlow,ff_hot_vhigh``) is 690 nA at 1.62 V and 727 nA at 1.98 V, which is junction and subthreshold leakage of
+the whole macro. The CI row holds 1 uA at tt alone.
+
+In the 250 kHz range (``signoff sim benches/offline.toml ladder_overload_250k --corner tt,ss_cold,ss_hot,ff_cold
+--at range_pin=1 --at window=120u``) out returns within 1 mV in 16.4 / 34.0 us from vdd / vss at tt, 33.2 / 17.9 us
+at ss_cold, 8.8 / 43.2 us at ss_hot and 14.6 / 22.8 us at ff_cold. Before the large-signal path it took 93 us at
+ss_cold. The ladder's own time constants are four times longer in this range, and no row holds it.
+
