@@ -435,6 +435,8 @@ those of the CI run of ``signoff run signoff/filter.toml``.
   threshold of about 42% brought it to 6.9 to 7.1 us.
 - Idle current rose from 318 to 328 uA at tt with the comparisons and the detector. The detector's tail and
   thresholds moved to L = 8 um fingers at half the current, which gives 324.8 uA.
+- The copies load d1 and d2 with ten more PMOS gates. The common-mode loop's phase margin fell from 80.4 to 76.8
+  degrees at ff_cold (``cmfb_loop``), which keeps a wide margin over its 45 degrees, so it was left so.
 - The overload bench first held the trim, range and enable pins at 0 V at the start of its transient, so the
   transient began from a disabled operating point and measured a power-up. Benches that start from an operating
   point now hold the pins at their levels from t = 0.

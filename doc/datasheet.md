@@ -37,8 +37,8 @@ Every figure below names its source:
 
 The tables between the marks are written by `tools/datasheet.py` (`make datasheet`) from the `signoff run` of
 `signoff/filter.toml` that CI makes (`make test`), and from the runs that `make datasheet` starts: the step, supply
-rejection, stopband and kick benches, and `ladder_ac` and `supply` at every sign-off corner, since CI runs those two
-at tt only.
+rejection, stopband, input range and kick benches, the overload bench in the 250 kHz range, `supply` at the ff
+corner at 125 C, and `ladder_ac` and `supply` at every sign-off corner, since CI runs those two at tt only.
 The run that made the figures on this page is named under Provenance at the end.
 
 ## Electrical characteristics
