@@ -90,7 +90,7 @@ procedure runs in test.
 
 The rows marked stretch gate nothing. The reported rows without a limit are the cutoff before trim, at code 11.
 The output noise of the 250 kHz range is not met: it reads 163.0 uV at tt and 197.6 uV at ss_hot against 100 uV.
-The last seven rows are our own, on power-up, overload and standby; the section on start-up below gives them by
+The last seven rows are our own, on power-up, overload and standby, and the section on start-up below gives them by
 corner.
 A row that the specification holds at tt alone, on a single figure, gives only its typical value. The supply current
 and the passband gain at every corner follow.
