@@ -441,6 +441,6 @@ those of the CI run of ``signoff run signoff/filter.toml``.
   transient began from a disabled operating point and measured a power-up. Benches that start from an operating
   point now hold the pins at their levels from t = 0.
 - ``ladder_dc`` at ff_cold ran out of signoff's 30 minutes. With the new cell dynamic gmin stepping fails at most
-  points of the sweep and true gmin stepping takes over, so the sweep took 47 minutes there (12 to 25 minutes at
+  points of the sweep and true gmin stepping takes over, so the sweep took 47 minutes there (under 30 minutes at
   the other corners). The bench now has 90 minutes in ``benches/offline.toml``. It runs outside CI.
 
