@@ -73,7 +73,7 @@ Xsink_p_switch cp high sink_sp vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.
 Xsink_n_switch cn high sink_sn vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Sources for a common mode below the window, five fingers of d2 each
-Xsource_pa source_sp d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.25 l=2 ad=1.23 as=1.23 pd=9.08 ps=9.08   $ d2 carries 8 to 10 uA when they switch in, so 10 to 12.5 uA
+Xsource_pa source_sp d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.25 l=2 ad=1.23 as=1.23 pd=9.08 ps=9.08   $ d2 carries 5.8 uA at the edge of the window and up to 10 uA beyond it, so 7 to 12.5 uA
 Xsource_pb source_sp d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.25 l=2 ad=1.23 as=1.23 pd=9.08 ps=9.08
 Xsource_pc source_sp d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.25 l=2 ad=1.23 as=1.23 pd=9.08 ps=9.08
 Xsource_pd source_sp d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.25 l=2 ad=1.23 as=1.23 pd=9.08 ps=9.08

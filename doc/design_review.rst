@@ -175,7 +175,7 @@ case, and what it showed on the schematic is in ``doc/failures.rst`` and in the 
        about 50 us and within 1 mV only after 69 to 110 us. cp and cn start at 0 V and the common-mode loop could
        only sink.
      - high
-     - A large-signal path on cp and cn (12 uA sinks and 10 to 12.5 uA sources switched by current comparisons),
+     - A large-signal path on cp and cn (12 uA sinks, and sources of 7 to 12.5 uA, switched by current comparisons),
        precharge of cp, cn and mid to vcm and of cmr to cmc until bias_on, and a cmr follower. Out settles in 4.8 to
        7.8 us after the ramp, 3.5 to 4.4 us after enable and 2.0 to 3.9 us after a late trim load.
      - ``ladder_powerup`` at every corner (rows powerup_settle, enable_settle, trim_load_settle)

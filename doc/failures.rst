@@ -432,7 +432,8 @@ those of the CI run of ``signoff run signoff/filter.toml``.
   recovery at tt is 3.1 us.
 - At ss_cold, cm sat at -45 mV during an overload and the sources tripped only below about 35% of the tail in d1,
   so cm returned slowly and cmc stayed near 0 V for 2 to 3 us after release. The recovery was 9.6 us. A source
-  threshold of about 42% brought it to 6.9 to 7.1 us.
+  threshold of about 42% brought it to 6.9 to 7.1 us. At that threshold d2 carries 5.8 uA, so the sources give
+  about 7 uA at the edge of the window and reach 10 uA only once d2 carries 8 uA.
 - Idle current rose from 318 to 328 uA at tt with the comparisons and the detector. The detector's tail and
   thresholds moved to L = 8 um fingers at half the current, which gives 324.8 uA.
 - The copies load d1 and d2 with ten more PMOS gates. The common-mode loop's phase margin fell from 80.4 to 76.8

@@ -39,7 +39,7 @@ carries a quarter of the signal and no DC current.
 
 The common-mode loop of the gyrator capacitor has a small-signal path, which sets its noise and phase margin, and a
 large-signal path beside it. One finger of the error pair's PMOS load is compared with fixed sinks, and once the cp,
-cn common mode leaves a window of a few tens of mV, 12 uA sinks or 10 to 12.5 uA sources switch onto both nodes.
+cn common mode leaves a window of a few tens of mV, 12 uA sinks or sources of 7 uA at the window's edge, rising to 12.5 uA, switch onto both nodes.
 Inside the window the switches sit at VGS near zero. cmr, Gm2's low-passed copy of the loop's output, is driven by a
 unity follower of cmc when the two part by more than about 10 mV, and an RC keeps the follower on for several
 microseconds after they meet. Every window is a comparison of currents, monotone and continuous, so ngspice solves

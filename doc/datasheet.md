@@ -230,7 +230,7 @@ are simulated from their schematics.
 ## Start-up, overload and power-down
 
 The common-mode loop on cp and cn has a large-signal path beside its small-signal one. When the cp, cn common mode
-leaves a window of a few tens of mV, 12 uA sinks or 10 to 12.5 uA sources switch onto both nodes. Inside the window
+leaves a window of a few tens of mV, 12 uA sinks or sources of 7 uA at the window's edge, rising to 12.5 uA, switch onto both nodes. Inside the window
 their switches sit at VGS near zero and pass picoamperes, so they add no noise and no second loop. The replica line
 cmr, which sets Gm2's common-mode current through a 10 kHz low-pass, is driven by a unity follower of cmc whenever
 the two part by more than about 10 mV, and the follower stays on for several microseconds after they meet.
