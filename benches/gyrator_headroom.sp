@@ -92,9 +92,9 @@ Xcmfb cp cn vcm cmc cmr ib_cmfb bias_on vdd 0 cmfb
 .save @m.xcmfb.xt.msky130_fd_pr__nfet_01v8[vds] @m.xcmfb.xt.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xcmfb.xe1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xcmfb.xe1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 .save @m.xcmfb.xe2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xcmfb.xe2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-.save @m.xcmfb.xp1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcmfb.xp1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-.save @m.xcmfb.xp2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcmfb.xp2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-.save @m.xcmfb.xp3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcmfb.xp3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.save @m.xcmfb.xp1a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcmfb.xp1a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.save @m.xcmfb.xp2a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcmfb.xp2a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.save @m.xcmfb.xp3a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcmfb.xp3a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 .save @m.xcmfb.xfix.msky130_fd_pr__nfet_01v8[vds] @m.xcmfb.xfix.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xcmfb.xnd.msky130_fd_pr__nfet_01v8[vds] @m.xcmfb.xnd.msky130_fd_pr__nfet_01v8[vdsat]
 
@@ -436,20 +436,20 @@ if m < margin
   let margin = m
   set worst = xcmfb.xe2.msky130_fd_pr__nfet_01v8_lvt
 end
-let m = vecmin(abs(@m.xcmfb.xp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcmfb.xp1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let m = vecmin(abs(@m.xcmfb.xp1a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcmfb.xp1a.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 if m < margin
   let margin = m
-  set worst = xcmfb.xp1.msky130_fd_pr__pfet_01v8_lvt
+  set worst = xcmfb.xp1a.msky130_fd_pr__pfet_01v8_lvt
 end
-let m = vecmin(abs(@m.xcmfb.xp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcmfb.xp2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let m = vecmin(abs(@m.xcmfb.xp2a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcmfb.xp2a.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 if m < margin
   let margin = m
-  set worst = xcmfb.xp2.msky130_fd_pr__pfet_01v8_lvt
+  set worst = xcmfb.xp2a.msky130_fd_pr__pfet_01v8_lvt
 end
-let m = vecmin(abs(@m.xcmfb.xp3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcmfb.xp3.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let m = vecmin(abs(@m.xcmfb.xp3a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcmfb.xp3a.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 if m < margin
   let margin = m
-  set worst = xcmfb.xp3.msky130_fd_pr__pfet_01v8_lvt
+  set worst = xcmfb.xp3a.msky130_fd_pr__pfet_01v8_lvt
 end
 let m = vecmin(abs(@m.xcmfb.xfix.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcmfb.xfix.msky130_fd_pr__nfet_01v8[vdsat]))
 if m < margin

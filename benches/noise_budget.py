@@ -26,9 +26,9 @@ SUM_TOLERANCE = 0.01
 
 # The transconductor's devices by the role that sets their noise, first match wins.
 TRANSCONDUCTOR_GROUPS = [
-    ("pmos_outputs", r"x(m[6-9]|c[6-9]|r[6-9][a-z]?)"),
-    ("nmos_outputs", r"x(d[79]|k[79np]|s[np]|c[np]|rd[79][a-z]?|rs[np][a-z]?|rc[np][a-z]?)"),
-    ("range_switch", r"x(s[ab]\w*|st[ab]\w*|inv\w*)"),
+    ("pmos_outputs", r"x(m[6-9]r?|c[6-9]r?|[ru][6-9][a-z]?)"),
+    ("nmos_outputs", r"x(d[79]r?|k[79np]r?|s[np]r?|c[np]|rd[79][a-z]?|rs[np][a-z]?|rc[np][a-z]?|v[79][a-z]?|w[np][a-z]?)"),
+    ("range_switch", r"x(s[ab]\w*|st[ab]\w*|sr\w*|s[79][np]|off\w*|inv\w*)"),
     ("input_pair", r"x(m[12]|t[12]|nb|rnb|rt[12]|rdeg\w*)"),
     ("loads", r"x(m[45]|c[45]|r[45]|rf\w*)"),
     ("cascode_bias", r"x(bn\w*|bp\w*|rbn\w*|rbp\w*|rsbp)"),
