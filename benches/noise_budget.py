@@ -49,7 +49,10 @@ def device_powers(text):
         match = _LINE.match(line)
         if not match:
             raise ValueError(f"unparsed noise line: {line!r}")
-        name, value = match.group(1), float(match.group(2))
+        try:
+            name, value = match.group(1), float(match.group(2))
+        except ValueError:
+            raise ValueError(f"unparsed noise line: {line!r}") from None
         if name is None:
             total = value
             continue

@@ -27,7 +27,7 @@ Xm2 b inn s2 vss sky130_fd_pr__nfet_01v8_lvt w=14.1 l=2.5 ad=4.09 as=4.09 pd=28.
 * PMOS cascodes and the NMOS mirrors at 1 MHz.
 Xrdega s1 rdeg_1 vss sky130_fd_pr__res_high_po_1p41 l=31.4   $ 15 kOhm, gm1*Rdeg/2 near 1
 Xrdegb rdeg_1 s2 vss sky130_fd_pr__res_high_po_1p41 l=31.4
-Xcdeg s1 s2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25   $ 1.27 pF, set on the lag of the extracted core (gm_phase)
+Xcdeg s1 s2 sky130_fd_pr__cap_mim_m3_1 w=24 l=24   $ 1.17 pF, set on the lag of the extracted core (gm_phase)
 
 * LOADS WITH LOCAL COMMON-MODE FEEDBACK
 * Every PMOS driven from m, A or B has a source resistor that drops the same voltage, so
@@ -51,10 +51,10 @@ Xrf2g fb6 fb7 vss sky130_fd_pr__res_high_po_1p41 l=14.95
 Xrf2h fb7 m vss sky130_fd_pr__res_high_po_1p41 l=14.95
 Xr4 vdd e4 vss sky130_fd_pr__res_high_po_1p41 l=33.3                                         $ 7.7 kOhm, 0.115 V at 15 uA
 Xm4 q4 m e4 vdd sky130_fd_pr__pfet_01v8_lvt w=54 l=1 ad=15.66 as=15.66 pd=108.58 ps=108.58   $ tt_27 L=1 gm/ID 13.5: 0.28 uA/um at 15 uA
-Xc4 a vbpc q4 vdd sky130_fd_pr__pfet_01v8_lvt w=34 l=1 ad=9.86 as=9.86 pd=68.58 ps=68.58   $ VSDSAT 0.155 V at ss_hot, for the swing at A near the cutoff
+Xc4 a vbpc q4 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58   $ narrow for a high VSG, which leaves the cascode room for the swing at A at ss_hot
 Xr5 vdd e5 vss sky130_fd_pr__res_high_po_1p41 l=33.3
 Xm5 q5 m e5 vdd sky130_fd_pr__pfet_01v8_lvt w=54 l=1 ad=15.66 as=15.66 pd=108.58 ps=108.58
-Xc5 b vbpc q5 vdd sky130_fd_pr__pfet_01v8_lvt w=34 l=1 ad=9.86 as=9.86 pd=68.58 ps=68.58
+Xc5 b vbpc q5 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * RANGE SELECT
 * Every output group is eight equal fingers, a unit finger with its own source resistor
@@ -256,9 +256,9 @@ Xrbnb rbn_1 rbn_2 vss sky130_fd_pr__res_high_po_1p41 l=32.53
 Xrbnc rbn_2 ebn vss sky130_fd_pr__res_high_po_1p41 l=32.53
 Xbn vbnc m ebn vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58      $ copy of M4, 5 uA
 Xbnt vbnc vbnc z vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 m=7 ad=0.22 as=0.22 pd=2.08 ps=2.08        $ fingers of the NMOS cascodes, at their density
-Xbnba z bnb_1 vss sky130_fd_pr__res_high_po_0p35 l=28.36   $ 87 kOhm, I*R follows the NMOS overdrive plus the 0.15 V of degeneration
-Xbnbb bnb_1 bnb_2 vss sky130_fd_pr__res_high_po_0p35 l=28.36
-Xbnbc bnb_2 vss vss sky130_fd_pr__res_high_po_0p35 l=28.36
+Xbnba z bnb_1 vss sky130_fd_pr__res_high_po_0p35 l=31.2   $ 96 kOhm, I*R follows the NMOS overdrive plus the 0.15 V of degeneration and 40 mV more for the class AB peak
+Xbnbb bnb_1 bnb_2 vss sky130_fd_pr__res_high_po_0p35 l=31.2
+Xbnbc bnb_2 vss vss sky130_fd_pr__res_high_po_0p35 l=31.2
 Xbp vbpc ibias sbp vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xrsbp sbp vss vss sky130_fd_pr__res_high_po_1p41 l=34.4                                      $ as Xrnb
 Xrbpa vdd rbp_1 vss sky130_fd_pr__res_high_po_1p41 l=22   $ 15.6 kOhm, splits the load headroom between M4 at ss_cold and Xc4 at ss_hot

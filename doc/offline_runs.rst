@@ -28,6 +28,150 @@ The trimmed cutoff, peaking, THD and noise at the four CI corners are not repeat
 extracted core in ``signoff run signoff/filter.toml``. The buffer, common-mode loop and bias benches
 (``buffer_loop``, ``buffer_noise``, ``cmfb_loop``, ``bias_startup``) were not run for this record.
 
+Noise budget of the 250 kHz range
+---------------------------------
+
+``noise_budget`` (``benches/offline.toml``) trims at 27 C and 1.80 V, runs ``.noise`` from 1 kHz to 1 MHz at the
+trimmed code, and adds ngspice's integrated contribution of every device into groups. It runs on the schematic core
+(``--schematic``), whose devices keep their names, and fails when the groups do not add up to the total within 1%.
+``noise_budget_250k`` does the same in the 250 kHz range. The first columns come from the output stage in which the
+gates moved to a quarter tap of Rf in the range (commit ca4e8c8), the second from commit 471639f, which holds the
+present scheme. Figures are in uV rms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - 250 kHz, tt, before
+     - 250 kHz, tt, after
+     - 250 kHz, ss_hot, before
+     - 250 kHz, ss_hot, after
+     - 1 MHz, ss_hot, before
+     - 1 MHz, ss_hot, after
+   * - Gm2 NMOS outputs
+     - 106.1
+     - 39.2
+     - 127.3
+     - 47.8
+     - 42.4
+     - 42.6
+   * - Gm2 PMOS outputs
+     - 87.8
+     - 30.9
+     - 108.5
+     - 38.9
+     - 37.0
+     - 36.9
+   * - Gm1 NMOS outputs
+     - 51.3
+     - 18.9
+     - 58.0
+     - 22.0
+     - 21.6
+     - 21.7
+   * - Gm1 PMOS outputs
+     - 38.3
+     - 13.3
+     - 45.7
+     - 16.4
+     - 18.3
+     - 18.2
+   * - Terminations
+     - 29.5
+     - 29.6
+     - 36.1
+     - 36.2
+     - 24.9
+     - 24.7
+   * - Gm2 loads and Rf
+     - 27.3
+     - 15.0
+     - 34.0
+     - 19.3
+     - 24.8
+     - 24.6
+   * - Gm2 input pair and tails
+     - 22.7
+     - 20.3
+     - 28.2
+     - 26.0
+     - 29.3
+     - 29.1
+   * - Bias
+     - 21.1
+     - 3.3
+     - 27.5
+     - 4.5
+     - 10.3
+     - 11.4
+   * - Buffer
+     - 17.9
+     - 17.9
+     - 23.5
+     - 23.5
+     - 23.1
+     - 23.1
+   * - Gm2 range switches
+     - 15.1
+     - 1.9
+     - 21.9
+     - 3.2
+     - 6.3
+     - 5.5
+   * - Gm1 loads and Rf
+     - 14.9
+     - 8.4
+     - 18.4
+     - 10.6
+     - 20.5
+     - 20.6
+   * - Gm1 input pair and tails
+     - 12.4
+     - 11.8
+     - 15.0
+     - 14.9
+     - 24.4
+     - 24.4
+   * - Common-mode loop
+     - 13.4
+     - 11.1
+     - 13.8
+     - 11.0
+     - 3.9
+     - 3.9
+   * - Gm1 range switches
+     - 8.2
+     - 1.0
+     - 11.8
+     - 1.7
+     - 5.2
+     - 4.6
+   * - Others (bench resistors, banks, cascode bias)
+     - 1.1
+     - 1.0
+     - 1.3
+     - 1.3
+     - 1.7
+     - 1.7
+   * - Total
+     - 163.73
+     - 72.17
+     - 198.45
+     - 89.15
+     - 88.36
+     - 88.31
+
+Before the change the output groups of the two transconductors made 86% of the range's noise power at tt and 85% at
+ss_hot, and their source resistors more than half of that. Everything else added up to 61 uV at tt and 77 uV at
+ss_hot, of which 58.6 and 72.9 uV would remain without the tap switches. A cut of the output power by four would have
+left 117 uV at ss_hot, and a cut by eight about 97 uV, so the range needed at least eight with the rest of the
+budget lowered as well. The output noise current is about 4kT times the output stage's effective transconductance,
+whatever its degeneration, so for a given Gm it falls only as the gate swing rises. The chosen scheme gives the range
+an eighth of every output group at the same current density with twice the gate swing, an eighth of the noise power.
+The output groups' power fell by 7.7 at tt and 7.4 at ss_hot. The bias, the loads and the switches also fell, because
+their noise reached the outputs as common-mode current, which the four-times larger terminations had turned into
+voltage. The main range is unchanged at ss_hot.
+
 Headroom and linearity
 ----------------------
 
