@@ -27,7 +27,7 @@ Xm2 b inn s2 vss sky130_fd_pr__nfet_01v8_lvt w=14.1 l=2.5 ad=4.09 as=4.09 pd=28.
 * PMOS cascodes and the NMOS mirrors at 1 MHz.
 Xrdega s1 rdeg_1 vss sky130_fd_pr__res_high_po_1p41 l=31.4   $ 15 kOhm, gm1*Rdeg/2 near 1
 Xrdegb rdeg_1 s2 vss sky130_fd_pr__res_high_po_1p41 l=31.4
-Xcdeg s1 s2 sky130_fd_pr__cap_mim_m3_1 w=24 l=24   $ 1.17 pF, set on the lag of the extracted core (gm_phase)
+Xcdeg s1 s2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25   $ 1.27 pF, set on the lag of the extracted core (gm_phase)
 
 * LOADS WITH LOCAL COMMON-MODE FEEDBACK
 * Every PMOS driven from m, A or B has a source resistor that drops the same voltage, so
@@ -80,10 +80,10 @@ Xstbp b rb gb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58
 Xsrb xb rb rb_gate vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xsrbp xb rr rb_gate vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xoffb rb_gate rb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-Xs7n d7 rb r7 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xs7n d7 rb r7 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58          $ not lvt, which would leak off the unit diode at ff and 125 C
 Xs7p d7 rr r7 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xoff7 r7 rr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xs9n d9 rb r9 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xs9n d9 rb r9 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xs9p d9 rr r9 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xoff9 r9 rr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -148,7 +148,7 @@ Xkn outn vbnc xn vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.22 as=0.22 pd=2.0
 Xknr outn vbnc xnr vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 m=7 ad=0.22 as=0.22 pd=2.08 ps=2.08
 Xsn xn d7 ssn vss sky130_fd_pr__nfet_01v8 w=1.05 l=4 ad=0.30 as=0.30 pd=2.68 ps=2.68           $ 0.93 of the PMOS current
 Xsnr xnr r7 ssnr vss sky130_fd_pr__nfet_01v8 w=1.05 l=4 m=7 ad=0.30 as=0.30 pd=2.68 ps=2.68
-Xcn xn cmc scn vss sky130_fd_pr__nfet_01v8 w=2.39 l=8.5 ad=0.69 as=0.69 pd=5.36 ps=5.36       $ the remaining 0.375 uA at 0.16 uA/um, L=8.5 for 20 um2 of gate against flicker noise
+Xcn xnr cmc scn vss sky130_fd_pr__nfet_01v8 w=2.39 l=8.5 ad=0.69 as=0.69 pd=5.36 ps=5.36      $ the remaining 0.375 uA at 0.16 uA/um, L=8.5 for 20 um2 of gate against flicker noise; on the rest's cascode, so the unit's keeps its density
 
 * NMOS OUTPUTS, FROM B INTO OUTP
 Xu9a vdd u9_1 vss sky130_fd_pr__res_high_po_0p35 l=22.81
@@ -174,7 +174,7 @@ Xkp outp vbnc xp vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.22 as=0.22 pd=2.0
 Xkpr outp vbnc xpr vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 m=7 ad=0.22 as=0.22 pd=2.08 ps=2.08
 Xsp xp d9 ssp vss sky130_fd_pr__nfet_01v8 w=1.05 l=4 ad=0.30 as=0.30 pd=2.68 ps=2.68
 Xspr xpr r9 sspr vss sky130_fd_pr__nfet_01v8 w=1.05 l=4 m=7 ad=0.30 as=0.30 pd=2.68 ps=2.68
-Xcp xp cmc scp vss sky130_fd_pr__nfet_01v8 w=2.39 l=8.5 ad=0.69 as=0.69 pd=5.36 ps=5.36
+Xcp xpr cmc scp vss sky130_fd_pr__nfet_01v8 w=2.39 l=8.5 ad=0.69 as=0.69 pd=5.36 ps=5.36
 
 * NMOS SOURCE DEGENERATION
 * Every NMOS mirror device drops 0.15 V in its source resistor, which cuts its thermal and

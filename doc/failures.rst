@@ -291,6 +291,49 @@ series loss -1.68 to +0.92%. The core grew from 37,089 to 37,293 um^2.
 The 800 kHz tone at ss_cold, which had not been run before, leaves M6 of Gm1 41.3 mV before this change and 36.5 mV
 after it, since M6 gives up to the higher vbpc. This case is on the pending list.
 
+The output groups of the 250 kHz range (section "Output groups for the 250 kHz range") give node A twice the swing
+in both ranges and the unit finger twice the relative current swing in the 250 kHz range. Two more attempts at this
+case were made on that design (``gyrator_headroom --schematic``, ss_cold and ss_hot, 800 kHz in the 1 MHz range and
+200 kHz in the 250 kHz range):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - ss_cold, 800 kHz (mV)
+     - ss_hot, 800 kHz (mV)
+     - ss_cold, 200 kHz, range (mV)
+     - ss_hot, 200 kHz, range (mV)
+   * - New output groups, Xbnt one wide device
+     - 6.1 (Gm1 SP)
+     - 7.9 (Gm1 Xc4)
+     - -33.1 (Gm1 D9)
+     - -30.9 (Gm1 D9)
+   * - 2: Xbnt as seven cascode fingers, vbnc 40 mV higher
+     - 33.5 (Gm1 M7)
+     - 11.3 (Gm1 Xc4)
+     - -13.9 (Gm1 M7)
+     - 8.8 (Gm1 Xc4)
+   * - 3a: Xc4 and Xc5 at W = 50 um
+     - 34.6 (Gm1 M7)
+     - 3.6 (Gm1 Xc4)
+     - -12.9 (Gm1 M7)
+     - 1.4 (Gm1 Xc4)
+   * - 3b: Xc4 and Xc5 at W = 24 um (kept)
+     - 32.1 (Gm1 M7)
+     - 18.1 (Gm1 Xc4)
+     - -15.3 (Gm1 M7)
+     - 10.6 (Gm1 M7)
+
+The first row was caused by the NMOS cascode fingers. At W = 0.75 um their threshold is higher than that of the
+5.4 um Xbnt that biased them, so the mirrors SP and D9 lost their VDS. Xbnt is now seven fingers of the cascodes' size.
+In attempt 3 a wider Xc4 lowered its VSG more than its VSDSAT and took room from itself, so the load cascodes were
+narrowed instead. M4 and Xc4 share VSG(M4), about 0.5 V, so the twice larger swing at A leaves Xc4 less than the rule
+at ss_hot whatever the split. At ss_cold the PMOS output units M6 and M7 peak at the tone's positive half, where their
+source resistors take the larger current. THD at 200 kHz in the 250 kHz range stays at -64.5 dBc at ss_cold and
+-68.0 dBc at ss_hot (``ladder_thd_250k``, schematic), so the short excursions below the rule cost no row. The case
+stays on the pending list with these figures.
+
 Bias start-up with its real loads
 ---------------------------------
 
@@ -310,6 +353,24 @@ settling time is printed at any of the four corners.
   the section at the driven end of their resistor (in for Rs, vcm for RL), and the shape error is back to 0.33 dB.
 - The output gate selects add Ron times the gate capacitance of M6 to M9 to the lag of each Gm, which rose from 0.12
   to 0.33 degree at 1 MHz at tt (``gm_char``). The budget of 1 degree still holds.
+
+Output groups for the 250 kHz range
+-----------------------------------
+
+The 250 kHz range needs the output groups' noise power cut by eight (``noise_budget_250k``, doc/offline_runs.rst).
+Every output group is now a unit finger with its own source resistor and a rest of seven fingers that is off in the
+range, and the unit's gate swing doubles in the range.
+
+- The first cut doubled Rf in the range with a transmission gate across the added half, so that the unit gates stayed
+  on A. The ratio of the ranges in ``gm_char`` was 4.05 to 4.44 over the corners and crossings, against 4.00 within
+  1%. Two causes added up. The output resistance at A shunts Rf, and more so the doubled Rf at ff and 125 C. And the
+  unit's source resistor was a 0p35 string while the rest sat on 1p41 bars: equal at 27 C, they differed by 2.5% at
+  -40 C (177.3 against 181.8 kOhm in an operating point of both strings). Rf is now eight sections in both ranges, the
+  gates take its middle in the 1 MHz range and A in the 250 kHz range, and every unit and rest resistor of a group is
+  made of the same 0p35 bar, seven in series for the unit and two by two for the rest. The ratio is 4.000 to 4.009 at
+  every corner and crossing (``gm_char``).
+- Rf of 30 kOhm put more lag on node A, and ``gm_char`` showed 0.6 to 1.1 degree more lag at 1 MHz than before. The
+  phase-lead capacitor across Rdeg went from 22 to 24 um square.
 
 Drawn core
 ----------
