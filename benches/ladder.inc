@@ -13,6 +13,8 @@
 .param enable_delay=0
 .param enable_edge={ramp}
 .param pins_at_start=0     $ 1 holds the trim and range pins at their levels from t = 0, for benches without uic
+.param range_after={range_pin}   $ the range pin moves to this level at range_switch, with a 10 ns edge
+.param range_switch=1
 .param enable_at_start=1
 
 Xdut in out vcm trim4 trim3 trim2 trim1 trim0 range enable vdd 0 ladder_filter
@@ -32,7 +34,8 @@ Rtrim3 trim3_drive trim3 1k
 Rtrim2 trim2_drive trim2 1k
 Rtrim1 trim1_drive trim1 1k
 Rtrim0 trim0_drive trim0 1k
-Vrange range_drive 0 dc {vdd*range_pin} pwl(0 {vdd*range_pin*pins_at_start} {ramp} {vdd*range_pin})
+Vrange range_drive 0 dc {vdd*range_pin} pwl(0 {vdd*range_pin*pins_at_start} {ramp} {vdd*range_pin} {range_switch} {vdd*range_pin}
++ {range_switch+10n} {vdd*range_after})
 Rrange range_drive range 1k
 Venable enable_drive 0 dc {vdd*enable_pin} pwl(0 {vdd*enable_pin*enable_at_start} {enable_edge} {vdd*enable_pin}) td={enable_delay}
 Renable enable_drive enable 1k

@@ -87,10 +87,21 @@ def ladder_overload():
                                            before) for side in ("high", "low")])
 
 
+RANGE_SWITCH = 5e-6     # s, benches/ladder_range_switch.sp
+
+
+def ladder_range_switch():
+    log = (runner.folder() / "run.log").read_text()
+    finals = runner.printed(log, ["final_out_250k", "final_out_1m"])
+    _settling_figures("ladder_range_switch", [
+        ("to_250k_settle_us", "ladder_range_to_250k.txt", RANGE_SWITCH, lambda time, out: finals["final_out_250k"]),
+        ("to_1m_settle_us", "ladder_range_to_1m.txt", RANGE_SWITCH, lambda time, out: finals["final_out_1m"])])
+
+
 FIGURES = {"buffer_kick": buffer_kick, "ladder_ac": ladder_ac, "ladder_ac_250k": ladder_ac_250k,
            "ladder_dc": ladder_dc,
            "ladder_tran": ladder_tran, "ladder_powerup": ladder_powerup,
-           "ladder_overload": ladder_overload}
+           "ladder_overload": ladder_overload, "ladder_range_switch": ladder_range_switch}
 
 def operating_point():
     """Decks whose figures ngspice prints itself: only the operating point is checked."""
