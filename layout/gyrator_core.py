@@ -7,6 +7,7 @@ import gdstk
 
 # DEVICE SIZES
 # Every island of a device has the same fingers, each of width W / (islands * fingers).
+# A rest of seven is drawn as seven islands of its unit's size.
 MOS = {  # name: type, drain, gate, source, W, L, islands, fingers per island
     "Xnb": ("n", "ibias", "ibias", "snb", 20, 4, 1, 2),
     "Xt1": ("n", "s1", "ibias", "st1", 60, 4, 2, 2),
@@ -16,100 +17,138 @@ MOS = {  # name: type, drain, gate, source, W, L, islands, fingers per island
     "Xm2": ("nlvt", "b", "inn", "s2", 14.1, 2.5, 2, 1),
     "Xm4": ("plvt", "q4", "m", "e4", 54, 1, 2, 4),
     "Xm5": ("plvt", "q5", "m", "e5", 54, 1, 2, 4),
-    "Xc4": ("plvt", "a", "vbpc", "q4", 34, 1, 2, 2),
-    "Xc5": ("plvt", "b", "vbpc", "q5", 34, 1, 2, 2),
+    "Xc4": ("plvt", "a", "vbpc", "q4", 24, 1, 2, 3),
+    "Xc5": ("plvt", "b", "vbpc", "q5", 24, 1, 2, 3),
     "Xinv1p": ("p", "rb", "range", "vdd", 0.84, 0.5, 1, 1),
     "Xinv1n": ("n", "rb", "range", "vss", 0.42, 0.5, 1, 1),
     "Xinv2p": ("p", "rr", "rb", "vdd", 0.84, 0.5, 1, 1),
     "Xinv2n": ("n", "rr", "rb", "vss", 0.42, 0.5, 1, 1),
-    "Xsan": ("nlvt", "a", "rb", "ga", 4, 0.15, 1, 1),
-    "Xsap": ("plvt", "a", "rr", "ga", 4, 0.35, 1, 1),
-    "Xstan": ("nlvt", "ta", "rr", "ga", 4, 0.15, 1, 1),
-    "Xstap": ("plvt", "ta", "rb", "ga", 4, 0.35, 1, 1),
-    "Xsbn": ("nlvt", "b", "rb", "gb", 4, 0.15, 1, 1),
-    "Xsbp": ("plvt", "b", "rr", "gb", 4, 0.35, 1, 1),
-    "Xstbn": ("nlvt", "tb", "rr", "gb", 4, 0.15, 1, 1),
-    "Xstbp": ("plvt", "tb", "rb", "gb", 4, 0.35, 1, 1),
-    "Xm6": ("plvt", "p6", "ga", "e6", 20.25, 1, 1, 3),
-    "Xc6": ("plvt", "outp", "vbpc", "p6", 20.25, 1, 1, 3),
-    "Xm8": ("plvt", "p8", "gb", "e8", 20.25, 1, 1, 3),
-    "Xc8": ("plvt", "outn", "vbpc", "p8", 20.25, 1, 1, 3),
-    "Xm7": ("plvt", "p7", "ga", "e7", 20.25, 1, 1, 3),
-    "Xc7": ("plvt", "d7", "vbpc", "p7", 20.25, 1, 1, 3),
-    "Xk7": ("n", "d7", "vbnc", "n7", 6, 0.5, 2, 1),
-    "Xd7": ("n", "n7", "d7", "sd7", 9, 4, 2, 1),
-    "Xkn": ("n", "outn", "vbnc", "xn", 6, 0.5, 2, 1),
-    "Xsn": ("n", "xn", "d7", "ssn", 8.4, 4, 2, 1),
+    "Xsan": ("nlvt", "xa", "rb", "ga", 4, 0.15, 1, 1),
+    "Xsap": ("plvt", "xa", "rr", "ga", 4, 0.35, 1, 1),
+    "Xstan": ("nlvt", "a", "rr", "ga", 4, 0.15, 1, 1),
+    "Xstap": ("plvt", "a", "rb", "ga", 4, 0.35, 1, 1),
+    "Xsra": ("nlvt", "xa", "rb", "ra", 4, 0.15, 1, 1),
+    "Xsrap": ("plvt", "xa", "rr", "ra", 4, 0.35, 1, 1),
+    "Xoffa": ("p", "ra", "rb", "vdd", 0.84, 0.5, 1, 1),
+    "Xsbn": ("nlvt", "xb", "rb", "gb", 4, 0.15, 1, 1),
+    "Xsbp": ("plvt", "xb", "rr", "gb", 4, 0.35, 1, 1),
+    "Xstbn": ("nlvt", "b", "rr", "gb", 4, 0.15, 1, 1),
+    "Xstbp": ("plvt", "b", "rb", "gb", 4, 0.35, 1, 1),
+    "Xsrb": ("nlvt", "xb", "rb", "rb_gate", 4, 0.15, 1, 1),
+    "Xsrbp": ("plvt", "xb", "rr", "rb_gate", 4, 0.35, 1, 1),
+    "Xoffb": ("p", "rb_gate", "rb", "vdd", 0.84, 0.5, 1, 1),
+    "Xs7n": ("nlvt", "d7", "rb", "r7", 4, 0.15, 1, 1),
+    "Xs7p": ("plvt", "d7", "rr", "r7", 4, 0.35, 1, 1),
+    "Xoff7": ("n", "r7", "rr", "vss", 0.42, 0.5, 1, 1),
+    "Xs9n": ("nlvt", "d9", "rb", "r9", 4, 0.15, 1, 1),
+    "Xs9p": ("plvt", "d9", "rr", "r9", 4, 0.35, 1, 1),
+    "Xoff9": ("n", "r9", "rr", "vss", 0.42, 0.5, 1, 1),
+    "Xm6": ("plvt", "pu6", "ga", "eu6", 2.53, 1, 1, 1),
+    "Xm6r": ("plvt", "p6", "ra", "e6", 7 * 2.53, 1, 7, 1),
+    "Xc6": ("plvt", "outp", "vbpc", "pu6", 2.53, 1, 1, 1),
+    "Xc6r": ("plvt", "outp", "vbpc", "p6", 7 * 2.53, 1, 7, 1),
+    "Xm8": ("plvt", "pu8", "gb", "eu8", 2.53, 1, 1, 1),
+    "Xm8r": ("plvt", "p8", "rb_gate", "e8", 7 * 2.53, 1, 7, 1),
+    "Xc8": ("plvt", "outn", "vbpc", "pu8", 2.53, 1, 1, 1),
+    "Xc8r": ("plvt", "outn", "vbpc", "p8", 7 * 2.53, 1, 7, 1),
+    "Xm7": ("plvt", "pu7", "ga", "eu7", 2.53, 1, 1, 1),
+    "Xm7r": ("plvt", "p7", "ra", "e7", 7 * 2.53, 1, 7, 1),
+    "Xc7": ("plvt", "d7", "vbpc", "pu7", 2.53, 1, 1, 1),
+    "Xc7r": ("plvt", "d7", "vbpc", "p7", 7 * 2.53, 1, 7, 1),
+    "Xk7": ("n", "d7", "vbnc", "nu7", 0.75, 0.5, 1, 1),
+    "Xk7r": ("n", "d7", "vbnc", "n7", 7 * 0.75, 0.5, 7, 1),
+    "Xd7": ("n", "nu7", "d7", "su7", 1.125, 4, 1, 1),
+    "Xd7r": ("n", "n7", "r7", "sd7", 7 * 1.125, 4, 7, 1),
+    "Xkn": ("n", "outn", "vbnc", "xn", 0.75, 0.5, 1, 1),
+    "Xknr": ("n", "outn", "vbnc", "xnr", 7 * 0.75, 0.5, 7, 1),
+    "Xsn": ("n", "xn", "d7", "ssn", 1.05, 4, 1, 1),
+    "Xsnr": ("n", "xnr", "r7", "ssnr", 7 * 1.05, 4, 7, 1),
     "Xcn": ("n", "xn", "cmc", "scn", 2.39, 8.5, 1, 1),
-    "Xm9": ("plvt", "p9", "gb", "e9", 20.25, 1, 1, 3),
-    "Xc9": ("plvt", "d9", "vbpc", "p9", 20.25, 1, 1, 3),
-    "Xk9": ("n", "d9", "vbnc", "n9", 6, 0.5, 2, 1),
-    "Xd9": ("n", "n9", "d9", "sd9", 9, 4, 2, 1),
-    "Xkp": ("n", "outp", "vbnc", "xp", 6, 0.5, 2, 1),
-    "Xsp": ("n", "xp", "d9", "ssp", 8.4, 4, 2, 1),
+    "Xm9": ("plvt", "pu9", "gb", "eu9", 2.53, 1, 1, 1),
+    "Xm9r": ("plvt", "p9", "rb_gate", "e9", 7 * 2.53, 1, 7, 1),
+    "Xc9": ("plvt", "d9", "vbpc", "pu9", 2.53, 1, 1, 1),
+    "Xc9r": ("plvt", "d9", "vbpc", "p9", 7 * 2.53, 1, 7, 1),
+    "Xk9": ("n", "d9", "vbnc", "nu9", 0.75, 0.5, 1, 1),
+    "Xk9r": ("n", "d9", "vbnc", "n9", 7 * 0.75, 0.5, 7, 1),
+    "Xd9": ("n", "nu9", "d9", "su9", 1.125, 4, 1, 1),
+    "Xd9r": ("n", "n9", "r9", "sd9", 7 * 1.125, 4, 7, 1),
+    "Xkp": ("n", "outp", "vbnc", "xp", 0.75, 0.5, 1, 1),
+    "Xkpr": ("n", "outp", "vbnc", "xpr", 7 * 0.75, 0.5, 7, 1),
+    "Xsp": ("n", "xp", "d9", "ssp", 1.05, 4, 1, 1),
+    "Xspr": ("n", "xpr", "r9", "sspr", 7 * 1.05, 4, 7, 1),
     "Xcp": ("n", "xp", "cmc", "scp", 2.39, 8.5, 1, 1),
     "Xbn": ("plvt", "vbnc", "m", "ebn", 18, 1, 1, 3),
-    "Xbnt": ("n", "vbnc", "vbnc", "z", 5.4, 0.5, 2, 1),
+    "Xbnt": ("n", "vbnc", "vbnc", "z", 7 * 0.75, 0.5, 7, 1),
     "Xbpd": ("plvt", "vbpc", "vbpc", "ebp", 5, 4, 1, 1),
 }
 
-# L is the sum of the bars, each of which the schematic writes as its own section.
-RES = {  # name: width class, end a, end b, L, straight bars in series
+# Each bar is one section of the schematic.
+RES = {  # name: width class, end a, end b, bar length, bars in series
     "Xrnb": ("1p41", "snb", "vss", 34.4, 1),
     "Xrt1": ("1p41", "st1", "vss", 11.5, 1),
     "Xrt2": ("1p41", "st2", "vss", 11.5, 1),
-    "Xrdeg": ("1p41", "s1", "s2", 62.8, 2),
-    "Xrf1a": ("1p41", "a", "fa1", 14.95, 1),
-    "Xrf1b": ("1p41", "fa1", "fa2", 14.95, 1),
-    "Xrf1c": ("1p41", "fa2", "ta", 14.95, 1),
-    "Xrf1d": ("1p41", "ta", "m", 14.95, 1),
-    "Xrf2a": ("1p41", "b", "fb1", 14.95, 1),
-    "Xrf2b": ("1p41", "fb1", "fb2", 14.95, 1),
-    "Xrf2c": ("1p41", "fb2", "tb", 14.95, 1),
-    "Xrf2d": ("1p41", "tb", "m", 14.95, 1),
+    "Xrdeg": ("1p41", "s1", "s2", 31.4, 2),
     "Xr4": ("1p41", "vdd", "e4", 33.3, 1),
     "Xr5": ("1p41", "vdd", "e5", 33.3, 1),
-    "Xr6": ("1p41", "vdd", "e6", 86.28, 3),
-    "Xr8": ("1p41", "vdd", "e8", 86.28, 3),
-    "Xr7": ("1p41", "vdd", "e7", 86.28, 3),
-    "Xr9": ("1p41", "vdd", "e9", 86.28, 3),
-    "Xrd7": ("1p41", "sd7", "vss", 109.2, 4),
-    "Xrd9": ("1p41", "sd9", "vss", 109.2, 4),
-    "Xrsn": ("1p41", "ssn", "vss", 117.2, 4),
-    "Xrsp": ("1p41", "ssp", "vss", 117.2, 4),
-    "Xrcn": ("0p35", "scn", "vss", 389.4, 12),
-    "Xrcp": ("0p35", "scp", "vss", 389.4, 12),
-    "Xrbn": ("1p41", "vdd", "ebn", 97.59, 3),
-    "Xrbp": ("1p41", "vdd", "ebp", 66, 3),
-    "Xbnb": ("0p35", "z", "vss", 85.08, 3),
+    "Xrbn": ("1p41", "vdd", "ebn", 32.53, 3),
     "Xrsbp": ("1p41", "sbp", "vss", 34.4, 1),
+    "Xrbp": ("1p41", "vdd", "ebp", 22, 3),
+    "Xbnb": ("0p35", "z", "vss", 31.2, 3),
+    "Xrcn": ("0p35", "scn", "vss", 32.45, 12),
+    "Xrcp": ("0p35", "scp", "vss", 32.45, 12),
 }
 
-MIM = ("Xcdeg", "s1", "s2", 22, 22)  # top plate, bottom plate, W, L
+# Rf in eight sections a side, with the unit gates' tap in the middle
+for side, tap in (("1", "a"), ("2", "b")):
+    nodes = [tap, f"f{tap}1", f"f{tap}2", f"f{tap}3", f"x{tap}", f"f{tap}5", f"f{tap}6", f"f{tap}7", "m"]
+    for k, letter in enumerate("abcdefgh"):
+        RES[f"Xrf{side}{letter}"] = ("1p41", nodes[k], nodes[k + 1], 14.95, 1)
+
+# Output group source bars: the unit's seven in series, the rest's two chains of two
+for group in "6789":
+    RES[f"Xu{group}"] = ("0p35", "vdd", f"eu{group}", 22.81, 7)
+    RES[f"Xr{group}a"] = RES[f"Xr{group}c"] = ("0p35", "vdd", f"e{group}", 22.81, 2)
+for unit, rest, unit_end, rest_end, length in (("Xv7", "Xrd7", "su7", "sd7", 29.12), ("Xv9", "Xrd9", "su9", "sd9", 29.12),
+                                               ("Xwn", "Xrsn", "ssn", "ssnr", 31.30), ("Xwp", "Xrsp", "ssp", "sspr", 31.30)):
+    RES[unit] = ("0p35", unit_end, "vss", length, 7)
+    RES[f"{rest}a"] = RES[f"{rest}c"] = ("0p35", rest_end, "vss", length, 2)
+
+MIM = ("Xcdeg", "s1", "s2", 24, 24)  # top plate, bottom plate, W, L
 
 # Port columns from the axis inwards; the quiet ones sit between the signal ones.
 PORTS = ["inp", "vss", "inn", "range", "outp", "vdd", "outn", "cmc", "ibias"]
 
+
+def spread(unit, mirrored=False):
+    """The seven fingers of a rest with its unit fourth from one end."""
+    fingers = [unit + "r"] * 3 + [unit] + [unit + "r"] * 4
+    return fingers[::-1] if mirrored else fingers
+
+
 # PLACEMENT
 # Rows from the top. A device name stands for one of its islands (a resistor for all its
 # bars), "~name" for a shorted dummy of its size, "|" for the gap between threshold types
-# and "||" for the start of a group in its own tap ring. The NMOS cascodes share the row of
-# the mirrors they stack on, which evens out the row lengths.
+# and "||" for the start of a group in its own tap ring.
 ROWS = [
-    ("res", ["Xr6", "Xr7", "Xr4", "Xrbn", "Xr5", "Xr9", "Xr8", "Xrd7", "Xrsn", "Xrsp", "Xrd9", "Xrbp"]),
-    ("p", ["~Xm6", "Xm6", "Xm7", "Xm4", "Xm5", "Xbn", "Xm5", "Xm4", "Xm9", "Xm8", "~Xm8"]),
-    ("p", ["~Xc6", "Xc6", "Xc7", "Xc4", "Xc5", "Xc5", "Xc4", "Xc9", "Xc8", "~Xc8", "||",
-           "Xsap", "Xstap", "Xsbp", "Xstbp", "Xbpd", "|", "Xinv1p", "Xinv2p"]),
-    ("res", ["Xrf1a", "Xrf2a", "Xrf2b", "Xrf1b", "Xrf1c", "Xrf2c", "Xrf2d", "Xrf1d",
-             "Xrdeg", "Xrt1", "Xrt2", "Xrnb", "Xrsbp", "Xbnb", "Xrcn", "Xrcp"]),
-    ("n", ["~Xm1", "Xm1", "Xm2", "Xm2", "Xm1", "~Xm1", "||",
-           "Xsan", "Xstan", "Xsbn", "Xstbn", "|", "Xinv1n", "Xinv2n", "||", "~Xcn", "Xcn", "Xcp", "~Xcn"]),
+    ("res", ["Xr6a", "Xu6", "Xr6c", "Xrf1h", "Xrf2h", "Xrf2g", "Xrf1g", "Xrf1f", "Xrf2f", "Xrf2e", "Xrf1e",
+             "Xrf1d", "Xrf2d", "Xrf2c", "Xrf1c", "Xrf1b", "Xrf2b", "Xrf2a", "Xrf1a",
+             "Xr7a", "Xu7", "Xr7c", "Xr9a", "Xu9", "Xr9c", "Xrt1", "Xrt2", "Xrbp", "Xr8a", "Xu8", "Xr8c"]),
+    ("p", ["~Xm6", *spread("Xm6"), *spread("Xm7", True), "~Xm7", "||", "~Xm9", *spread("Xm9"), *spread("Xm8", True), "~Xm8",
+           "||", "Xinv1p", "Xinv2p", "Xoffa", "Xoffb"]),
+    ("p", ["~Xc6", *spread("Xc6"), *spread("Xc7", True), "~Xc7", "||", "~Xc9", *spread("Xc9"), *spread("Xc8", True), "~Xc8"]),
+    ("p", ["~Xm4", "Xm4", "Xm5", "Xbn", "Xm5", "Xm4", "~Xm4", "||", "~Xc4", "Xc4", "Xc5", "Xc5", "Xc4", "~Xc4",
+           "||", "Xsap", "Xstap", "Xsrap", "Xsbp", "Xstbp", "Xsrbp", "Xs7p", "Xs9p", "Xbpd"]),
+    ("n", ["~Xm1", "Xm1", "Xm2", "Xm2", "Xm1", "~Xm1", "||", "~Xcn", "Xcn", "Xcp", "~Xcn", "||",
+           "Xsan", "Xstan", "Xsra", "Xsbn", "Xstbn", "Xsrb", "Xs7n", "Xs9n", "|", "Xinv1n", "Xinv2n", "Xoff7", "Xoff9"]),
     ("n", ["~Xt1", "Xnb", "Xt1", "Xt2", "Xt2", "Xt1", "Xbp", "~Xt1"]),
-    ("n", ["~Xd7", "Xd7", "Xsn", "Xsn", "Xd7", "~Xd7", "||",
-           "~Xk7", "Xk7", "Xkn", "Xk9", "Xkp", "Xbnt", "Xbnt", "Xkp", "Xk9", "Xkn", "Xk7", "~Xk7", "||",
-           "~Xd9", "Xd9", "Xsp", "Xsp", "Xd9", "~Xd9"]),
+    ("n", ["~Xk7", *spread("Xk7"), *spread("Xkn", True), *["Xbnt"] * 7, *spread("Xkp"), *spread("Xk9", True), "~Xk9"]),
+    ("n", ["~Xd7", *spread("Xd7"), *spread("Xsn", True), "~Xsn"]),
+    ("n", ["~Xsp", *spread("Xsp"), *spread("Xd9", True), "~Xd9"]),
+    ("res", ["Xrspa", "Xwp", "Xrspc", "Xr4", "Xrbn", "Xr5", "Xrnb", "Xrcn", "Xrcp", "Xrd7a", "Xv7", "Xrd7c",
+             "Xrdeg", "Xbnb", "Xrsna", "Xwn", "Xrsnc", "Xrd9a", "Xv9", "Xrd9c", "Xrsbp"]),
 ]
-MIM_ROW = 0  # the capacitor sits over the bars of this row, at its left end
+MIM_ROW = 0  # the capacitor sits over the bars of this row, at its right end
+FIRST_MOS_ROW = 1
 
 # Input pair gate straps per instance, in island order from the left of the pair's row
 GATE_STRAPS = {
@@ -133,14 +172,15 @@ MET4_LABEL = (71, 5)
 
 GRID = 0.005
 SD = 0.29            # source or drain strip between gates
-ISLAND_GAP = 0.6
+ISLAND_GAP = 0.3
 VT_GAP = 1.6
 GROUP_GAP = 2.0
 BAR_GAP = 0.6
 HEAD = 2.08          # resistor head beyond the body
-TRACK_PITCH = 0.5
+TRACK_PITCH = 0.46
+CHANNEL_GAP = 0.45    # from a row's ring to its first track
 COLUMN_PITCH = 0.8
-SPINE_PITCH = 1.2
+SPINE_PITCH = 0.8
 
 
 def snap(value):
@@ -232,12 +272,6 @@ def bar(shapes, x, length, kind, nets):
     shapes.pins.append((nets[1], x, bottom_body - 1.0, "bottom", MET1, None))
 
 
-def split(length, bars):
-    """Bar lengths on the grid that add up to the resistor's length."""
-    units = round(length / GRID)
-    return [(units // bars + (k < units % bars)) * GRID for k in range(bars)]
-
-
 def mim(shapes, x0, y0, w, l, nets):
     """A MIM capacitor with its capm at (x0, y0); both plates leave it downwards on met3."""
     top, bottom = nets
@@ -304,17 +338,18 @@ def _runs(islands):
     return groups
 
 
-def res_row(entries):
+def res_row(entries, downward):
+    """A row of bars; with downward set, chains of an even number of bars start at the bottom."""
     shapes, x = Shapes(), 0.0
     for name in entries:
         kind, first, last, length, bars = RES[name]
         w = 1.41 if kind == "1p41" else 0.35
-        pieces = split(length, bars)
         nodes = [first] + [f"{name}_{k}" for k in range(1, bars)] + [last]
-        for k, piece in enumerate(pieces):
+        flip = downward and bars % 2 == 0
+        for k in range(bars):
             x += w / 2
-            ends = (nodes[k], nodes[k + 1]) if k % 2 == 0 else (nodes[k + 1], nodes[k])
-            bar(shapes, snap(x), piece, kind, ends)
+            ends = (nodes[k], nodes[k + 1]) if (k % 2 == 0) != flip else (nodes[k + 1], nodes[k])
+            bar(shapes, snap(x), length, kind, ends)
             x += w / 2 + BAR_GAP
     x0, y0, x1, y1 = shapes.bbox([POLY])
     shapes.add(RPM, x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
@@ -357,12 +392,12 @@ def ring(shapes, inner, net):
 
 def transconductor(lib):
     rows = []
-    for kind, entries in ROWS:
+    for index, (kind, entries) in enumerate(ROWS):
         row, right = Shapes(), 0.0
         groups = " ".join(entries).split(" || ")
         for group in groups:
             entries = group.split()
-            shapes, supply, inner = res_row(entries) if kind == "res" else mos_row(entries)
+            shapes, supply, inner = res_row(entries, index < FIRST_MOS_ROW) if kind == "res" else mos_row(entries)
             outer = ring(shapes, inner, supply)
             shapes = shapes.moved(right - outer[0] + (GROUP_GAP if row.rects else 0), -outer[3])
             row.rects += shapes.rects
@@ -373,11 +408,12 @@ def transconductor(lib):
     rows = [row.moved(edge - row.bbox([TAP])[2], 0) for row in rows]
     rows = [(row, row.bbox([TAP])) for row in rows]
 
-    # MIM over the first bars of its row
+    # MIM over the last bars of its row
+    # Its plate leads stay inside the row, so met3 columns are kept out only where they cross it.
     shapes, outer = rows[MIM_ROW]
     bars = shapes.bbox([POLY])
     capacitor = Shapes()
-    blocked = mim(capacitor, bars[0] + 1.0, bars[3] - MIM[4] - 1.5, MIM[3], MIM[4], MIM[1:3])
+    blocked = mim(capacitor, bars[2] - 1.0 - MIM[3], bars[3] - MIM[4] - 0.4, MIM[3], MIM[4], MIM[1:3])
     shapes.rects += capacitor.rects
     shapes.pins += capacitor.pins
 
@@ -399,13 +435,14 @@ def transconductor(lib):
     columns = {net: right + 0.4 + (len(PORTS) - 1 - k) * SPINE_PITCH for k, net in enumerate(PORTS)}
     taken = [(columns[net], 0, len(order)) for net in PORTS]
     mim_level = level[(MIM_ROW, "bottom")]
-    taken.append(((blocked[0] + blocked[1]) / 2, mim_level - 1, mim_level, (blocked[1] - blocked[0]) / 2))
+    taken.append(((blocked[0] + blocked[1]) / 2, mim_level - 1, mim_level - 1, (blocked[1] - blocked[0]) / 2))
+    taken += [(x, mim_level, mim_level) for net, x, *rest in capacitor.pins]
     for net in sorted(spans, key=lambda n: -(max(spans[n]) - min(spans[n]))):
         if net in columns or len(set(spans[net])) < 2:
             continue
-        xs = sorted(x for key, nets in channels.items() for x in nets.get(net, []))
+        ends = sorted(end(nets[net]) for nets in channels.values() if net in nets for end in (min, max))
         low, high = min(spans[net]), max(spans[net])
-        want = round(xs[len(xs) // 2] / COLUMN_PITCH) * COLUMN_PITCH
+        want = round(ends[len(ends) // 2] / COLUMN_PITCH) * COLUMN_PITCH
         for step in range(400):
             x = want + (step + 1) // 2 * COLUMN_PITCH * (1 if step % 2 else -1)
             if x > right - 1.0 or x < 0:
@@ -438,16 +475,16 @@ def transconductor(lib):
     for index, (shapes, outer) in enumerate(rows):
         above = tracks.get((index, "top"), 0)
         below = tracks.get((index, "bottom"), 0)
-        y -= 0.6 + above * TRACK_PITCH
+        y -= CHANNEL_GAP + above * TRACK_PITCH
         dy = y - outer[3]
         placed.append(shapes.moved(0, dy))
         for net in channels.get((index, "top"), {}):
-            track_y[(index, "top"), net] = snap(y + 0.6 + tracks[(index, "top"), net][0] * TRACK_PITCH)
+            track_y[(index, "top"), net] = snap(y + CHANNEL_GAP + tracks[(index, "top"), net][0] * TRACK_PITCH)
         bottom = outer[1] + dy
         for net in channels.get((index, "bottom"), {}):
-            track_y[(index, "bottom"), net] = snap(bottom - 0.6 - tracks[(index, "bottom"), net][0] * TRACK_PITCH)
-        y = bottom - 0.6 - below * TRACK_PITCH
-    height = -y + 0.6
+            track_y[(index, "bottom"), net] = snap(bottom - CHANNEL_GAP - tracks[(index, "bottom"), net][0] * TRACK_PITCH)
+        y = bottom - CHANNEL_GAP - below * TRACK_PITCH
+    height = -y + CHANNEL_GAP
     strap_y, nets = {}, top_nets()
     for k, net in enumerate(nets):
         strap_y[net] = [snap(-height / 2 + (len(nets) / 2 - k) * 1.0 + repeat)

@@ -124,13 +124,15 @@ shape error of 0.28 dB.
 
 ![Gyrator core](doc/gyrator_core_layout.png)
 
-The gyrator core measures 204 um by 183 um (37,293 um^2, `gyrator_core.area_um2`) and carries 2.66 pF of wiring
-capacitance in all (`gyrator_core.wiring_fF`, 2659 fF, from Magic's extraction through signoff's pex). Gm1 and Gm2 are
-one transconductor cell placed twice and mirrored about the core's axis. Every finger or stack is its own diffusion
-island, the input pairs and their split tails are interdigitated with shorted dummies at the ends, the Rf sections
-with their quarter taps stand in common centroid in one row of straight bars, and each group sits in its own tap ring.
-The ladder nodes carry 62 to 74 fF of wiring each. The area is above the 0.03 mm^2 budget, because the rows are of
-unequal length. `make gds` builds `build/gds/gyrator_core.gds`, which is never committed, and `make layout_png`
+The gyrator core measures 197 um by 176 um (34,562 um^2, `gyrator_core.area_um2`) and carries 3.48 pF of wiring
+capacitance in all (`gyrator_core.wiring_fF`, 3477 fF, from Magic's extraction through signoff's pex). Gm1 and Gm2
+are one transconductor cell placed twice and mirrored about the core's axis. Every finger or stack is its own diffusion island.
+Each output group is a unit finger in the middle of its rest of seven, with shorted dummies at the ends, and each
+unit's 0p35 source bars stand between the two parallel chains of its rest. The input pairs and their split tails are
+interdigitated, the Rf sections stand in common centroid in one row of straight bars, and each group sits in its own
+tap ring. The source resistors of the PMOS outputs and Rf fill the top row, under the MIM, and those of the NMOS
+mirrors the bottom row. The ladder nodes carry 67 to 79 fF of wiring each. The area is above the 0.03 mm^2 budget, because the ten rows and their wiring channels take
+most of the height. `make gds` builds `build/gds/gyrator_core.gds`, which is never committed, and `make layout_png`
 renders the picture with the klayout module of `$PYTHON_EXE`.
 
 ## Pins

@@ -342,7 +342,7 @@ core).
 
 ![Gyrator core layout](gyrator_core_layout.png)
 
-The drawn gyrator core, 204 um by 183 um (`layout/gyrator_core.py`, rendered by `tools/plot_layout.py`).
+The drawn gyrator core, 197 um by 176 um (`layout/gyrator_core.py`, rendered by `tools/plot_layout.py`).
 
 ## Provenance
 
