@@ -37,10 +37,10 @@ MOS = {  # name: type, drain, gate, source, W, L, islands, fingers per island
     "Xsrb": ("nlvt", "xb", "rb", "rb_gate", 4, 0.15, 1, 1),
     "Xsrbp": ("plvt", "xb", "rr", "rb_gate", 4, 0.35, 1, 1),
     "Xoffb": ("p", "rb_gate", "rb", "vdd", 0.84, 0.5, 1, 1),
-    "Xs7n": ("nlvt", "d7", "rb", "r7", 4, 0.15, 1, 1),
+    "Xs7n": ("n", "d7", "rb", "r7", 8, 0.5, 1, 2),
     "Xs7p": ("plvt", "d7", "rr", "r7", 4, 0.35, 1, 1),
     "Xoff7": ("n", "r7", "rr", "vss", 0.42, 0.5, 1, 1),
-    "Xs9n": ("nlvt", "d9", "rb", "r9", 4, 0.15, 1, 1),
+    "Xs9n": ("n", "d9", "rb", "r9", 8, 0.5, 1, 2),
     "Xs9p": ("plvt", "d9", "rr", "r9", 4, 0.35, 1, 1),
     "Xoff9": ("n", "r9", "rr", "vss", 0.42, 0.5, 1, 1),
     "Xm6": ("plvt", "pu6", "ga", "eu6", 2.53, 1, 1, 1),
@@ -63,7 +63,7 @@ MOS = {  # name: type, drain, gate, source, W, L, islands, fingers per island
     "Xknr": ("n", "outn", "vbnc", "xnr", 7 * 0.75, 0.5, 7, 1),
     "Xsn": ("n", "xn", "d7", "ssn", 1.05, 4, 1, 1),
     "Xsnr": ("n", "xnr", "r7", "ssnr", 7 * 1.05, 4, 7, 1),
-    "Xcn": ("n", "xn", "cmc", "scn", 2.39, 8.5, 1, 1),
+    "Xcn": ("n", "xnr", "cmc", "scn", 2.39, 8.5, 1, 1),
     "Xm9": ("plvt", "pu9", "gb", "eu9", 2.53, 1, 1, 1),
     "Xm9r": ("plvt", "p9", "rb_gate", "e9", 7 * 2.53, 1, 7, 1),
     "Xc9": ("plvt", "d9", "vbpc", "pu9", 2.53, 1, 1, 1),
@@ -76,7 +76,7 @@ MOS = {  # name: type, drain, gate, source, W, L, islands, fingers per island
     "Xkpr": ("n", "outp", "vbnc", "xpr", 7 * 0.75, 0.5, 7, 1),
     "Xsp": ("n", "xp", "d9", "ssp", 1.05, 4, 1, 1),
     "Xspr": ("n", "xpr", "r9", "sspr", 7 * 1.05, 4, 7, 1),
-    "Xcp": ("n", "xp", "cmc", "scp", 2.39, 8.5, 1, 1),
+    "Xcp": ("n", "xpr", "cmc", "scp", 2.39, 8.5, 1, 1),
     "Xbn": ("plvt", "vbnc", "m", "ebn", 18, 1, 1, 3),
     "Xbnt": ("n", "vbnc", "vbnc", "z", 7 * 0.75, 0.5, 7, 1),
     "Xbpd": ("plvt", "vbpc", "vbpc", "ebp", 5, 4, 1, 1),
@@ -113,7 +113,7 @@ for unit, rest, unit_end, rest_end, length in (("Xv7", "Xrd7", "su7", "sd7", 29.
     RES[unit] = ("0p35", unit_end, "vss", length, 7)
     RES[f"{rest}a"] = RES[f"{rest}c"] = ("0p35", rest_end, "vss", length, 2)
 
-MIM = ("Xcdeg", "s1", "s2", 24, 24)  # top plate, bottom plate, W, L
+MIM = ("Xcdeg", "s1", "s2", 28, 28)  # top plate, bottom plate, W, L
 
 # Port columns from the axis inwards; the quiet ones sit between the signal ones.
 PORTS = ["inp", "vss", "inn", "range", "outp", "vdd", "outn", "cmc", "ibias"]
@@ -139,7 +139,7 @@ ROWS = [
     ("p", ["~Xm4", "Xm4", "Xm5", "Xbn", "Xm5", "Xm4", "~Xm4", "||", "~Xc4", "Xc4", "Xc5", "Xc5", "Xc4", "~Xc4",
            "||", "Xsap", "Xstap", "Xsrap", "Xsbp", "Xstbp", "Xsrbp", "Xs7p", "Xs9p", "Xbpd"]),
     ("n", ["~Xm1", "Xm1", "Xm2", "Xm2", "Xm1", "~Xm1", "||", "~Xcn", "Xcn", "Xcp", "~Xcn", "||",
-           "Xsan", "Xstan", "Xsra", "Xsbn", "Xstbn", "Xsrb", "Xs7n", "Xs9n", "|", "Xinv1n", "Xinv2n", "Xoff7", "Xoff9"]),
+           "Xsan", "Xstan", "Xsra", "Xsbn", "Xstbn", "Xsrb", "|", "Xs7n", "Xs9n", "Xinv1n", "Xinv2n", "Xoff7", "Xoff9"]),
     ("n", ["~Xt1", "Xnb", "Xt1", "Xt2", "Xt2", "Xt1", "Xbp", "~Xt1"]),
     ("n", ["~Xk7", *spread("Xk7"), *spread("Xkn", True), *["Xbnt"] * 7, *spread("Xkp"), *spread("Xk9", True), "~Xk9"]),
     ("n", ["~Xd7", *spread("Xd7"), *spread("Xsn", True), "~Xsn"]),

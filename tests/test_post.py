@@ -75,3 +75,29 @@ def test_powerup_without_its_final_value_fails(run_folder):
     (run_folder / "run.log").write_text("final_out = nan\n")
     with pytest.raises(runner.SimulationError):
         post.ladder_powerup()
+
+
+def test_range_switch_times_in_each_direction(run_folder, capsys):
+    (run_folder / "run.log").write_text("final_out_250k = 0.95\nfinal_out_1m = 0.96\n")
+    write_wave(run_folder, "ladder_range_to_250k.txt", *decay(post.RANGE_SWITCH, 0.95, 0.04))
+    write_wave(run_folder, "ladder_range_to_1m.txt", *decay(post.RANGE_SWITCH, 0.96, -0.004, tau=1e-6))
+    post.ladder_range_switch()
+    printed = runner.printed(capsys.readouterr().out, ["to_250k_settle_us", "to_1m_settle_us"])
+    assert printed["to_250k_settle_us"] == pytest.approx(settle_time(0.04) * 1e6, abs=0.02)
+    assert printed["to_1m_settle_us"] == pytest.approx(settle_time(-0.004, tau=1e-6) * 1e6, abs=0.02)
+
+
+def test_range_switch_against_the_other_range_target_fails(run_folder):
+    # each direction must settle to its own range's level, not the one it left
+    (run_folder / "run.log").write_text("final_out_250k = 0.96\nfinal_out_1m = 0.95\n")
+    write_wave(run_folder, "ladder_range_to_250k.txt", *decay(post.RANGE_SWITCH, 0.95, 0.04))
+    write_wave(run_folder, "ladder_range_to_1m.txt", *decay(post.RANGE_SWITCH, 0.96, -0.004))
+    with pytest.raises(SystemExit):
+        post.ladder_range_switch()
+
+
+def test_range_switch_without_its_second_run_fails(run_folder):
+    (run_folder / "run.log").write_text("final_out_250k = 0.95\nfinal_out_1m = 0.96\n")
+    write_wave(run_folder, "ladder_range_to_250k.txt", *decay(post.RANGE_SWITCH, 0.95, 0.04))
+    with pytest.raises(runner.SimulationError):
+        post.ladder_range_switch()
