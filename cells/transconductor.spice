@@ -27,7 +27,7 @@ Xm2 b inn s2 vss sky130_fd_pr__nfet_01v8_lvt w=14.1 l=2.5 ad=4.09 as=4.09 pd=28.
 * PMOS cascodes and the NMOS mirrors at 1 MHz.
 Xrdega s1 rdeg_1 vss sky130_fd_pr__res_high_po_1p41 l=31.4   $ 15 kOhm, gm1*Rdeg/2 near 1
 Xrdegb rdeg_1 s2 vss sky130_fd_pr__res_high_po_1p41 l=31.4
-Xcdeg s1 s2 sky130_fd_pr__cap_mim_m3_1 w=28 l=28   $ 1.6 pF, set on the lag of the extracted core (gm_phase) and the inductor's loss
+Xcdeg s1 s2 sky130_fd_pr__cap_mim_m3_1 w=33 l=24   $ 1.6 pF, set on the lag of the extracted core (gm_phase) and the inductor's loss
 
 * LOADS WITH LOCAL COMMON-MODE FEEDBACK
 * Every PMOS driven from m, A or B has a source resistor that drops the same voltage, so

@@ -113,7 +113,7 @@ for unit, rest, unit_end, rest_end, length in (("Xv7", "Xrd7", "su7", "sd7", 29.
     RES[unit] = ("0p35", unit_end, "vss", length, 7)
     RES[f"{rest}a"] = RES[f"{rest}c"] = ("0p35", rest_end, "vss", length, 2)
 
-MIM = ("Xcdeg", "s1", "s2", 28, 28)  # top plate, bottom plate, W, L
+MIM = ("Xcdeg", "s1", "s2", 33, 24)  # top plate, bottom plate, W, L
 
 # Port columns from the axis inwards; the quiet ones sit between the signal ones.
 PORTS = ["inp", "vss", "inn", "range", "outp", "vdd", "outn", "cmc", "ibias"]
