@@ -81,3 +81,24 @@ datasheet: $(VENV)/done cells gds
 
 clean:
 	rm -rf build
+
+# OUTPUT OFFSET
+# Twenty seeded mismatch samples of the supply bench at tt, ss_cold and ss_hot in both ranges, on the extracted
+# core. About 125 runs of 30 s at two at a time.
+OFFSET_CORNERS := tt,ss_cold,ss_hot
+
+.PHONY: offset offset_budget
+
+offset: $(VENV)/done cells gds
+	signoff sim benches/offline.toml supply --corner $(OFFSET_CORNERS) --samples 20 --at range_pin=0,1 -j 2 --out build/offset/supply
+	$(PYTHON) tools/offset_stats.py build/offset/supply --samples 20 --corners $(OFFSET_CORNERS) > build/offset/supply.md
+	cat build/offset/supply.md
+
+# offset_budget finds devices by their schematic names, so it runs on the schematic, and the same twenty samples
+# of the schematic core at tt are its reference.
+offset_budget: $(VENV)/done cells gds
+	signoff sim benches/offline.toml offset_budget --corner $(OFFSET_CORNERS) --schematic --samples 0 -j 2 --out build/offset/budget
+	signoff sim benches/offline.toml offset_budget_250k --corner $(OFFSET_CORNERS) --schematic --samples 0 -j 2 --out build/offset/budget_250k
+	signoff sim benches/offline.toml supply --corner tt --schematic --samples 20 --at range_pin=0,1 -j 2 --out build/offset/supply_schematic
+	$(PYTHON) tools/offset_stats.py build/offset/supply_schematic --samples 20 --corners tt > build/offset/supply_schematic.md
+	cat build/offset/supply_schematic.md
