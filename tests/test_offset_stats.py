@@ -8,7 +8,8 @@ from tools import offset_stats
 SIGMA = 3.0   # mV
 MEAN = 0.5
 SAMPLES = 20
-CORNERS = {"tt": ("tt", 1.8, 27), "ss_cold": ("ss", 1.62, -40), "ss_hot": ("ss", 1.62, 125)}
+CORNERS = {"tt": "* run at tt, 1.8 V, 27 C", "ss_cold": "* run at ss, 1.62 V, -40 C, res high, cap high",
+           "ss_hot": "* run at ss, 1.62 V, 125 C, res high, cap high"}
 
 
 def population(seed):
@@ -18,12 +19,11 @@ def population(seed):
 
 
 def write_run(root, corner, range_pin, sample, out, n2, seed=None):
-    process, vdd, temp = CORNERS[corner]
     name = f"{corner}_range_pin_{range_pin}.0" + (f"_sample_{sample}" if sample else "")
     folder = root / "spec" / "supply" / name
     folder.mkdir(parents=True)
-    (folder / "run.sp").write_text(f"* run at {process}, {vdd} V, {temp} C\n.param MC_MM_SWITCH=1\n"
-                                   f".option seed={seed or sample or 1} reltol=1e-4\n.temp {temp}\n")
+    (folder / "run.sp").write_text(f"{CORNERS[corner]}\n.param MC_MM_SWITCH=1\n"
+                                   f".option seed={seed or sample or 1} reltol=1e-4\n")
     (folder / "run.log").write_text(f"idd_ua = 3.2e+02\nn1_offset_mv = 0.1\nn2_offset_mv = {n2:.10e}\n"
                                     f"out_offset_mv = {out:.10e}\nstandby_na = 0.9\n")
     return folder

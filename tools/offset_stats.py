@@ -8,7 +8,7 @@ import sys
 
 FIGURES = {"out": "out_offset_mv", "n2": "n2_offset_mv"}
 RUN_FOLDER = re.compile(r"^(?P<corner>[a-z0-9_]+?)(?:_range_pin_(?P<range>\d+)(?:\.0)?)?(?:_sample_(?P<sample>\d+))?$")
-HEADLINE = re.compile(r"^\* run at (?P<process>\w+), (?P<vdd>[\d.]+) V, (?P<temp>-?[\d.]+) C\s*$")
+HEADLINE = re.compile(r"^\* run at (?P<process>\w+), (?P<vdd>[\d.]+) V, (?P<temp>-?[\d.]+) C(?P<extra>(, [\w ]+)*)\s*$")
 SEED = re.compile(r"^\.option\s+seed=(\d+)\b", re.M | re.I)
 
 
@@ -30,7 +30,9 @@ def figure(log, name, where):
 
 
 def read_run(folder):
-    """One run of the supply bench: its corner, range, sample, seed, conditions and offsets (mV)."""
+    """One run of the supply bench: its corner, range, sample, seed, conditions and offsets (mV).
+
+    The process carries the resistor and capacitor corners that the deck's first line adds."""
     match = RUN_FOLDER.match(folder.name)
     if not match:
         raise OffsetDataError(f"{folder}: not a run folder of the supply bench")
@@ -48,7 +50,8 @@ def read_run(folder):
     log = log_path.read_text(errors="replace")
     run = {"corner": match["corner"], "range": int(match["range"] or 0),
            "sample": int(match["sample"]) if match["sample"] else None, "seed": int(seeds[0]),
-           "process": headline["process"], "vdd": float(headline["vdd"]), "temp": float(headline["temp"])}
+           "process": headline["process"] + headline["extra"], "vdd": float(headline["vdd"]),
+           "temp": float(headline["temp"])}
     for key, name in FIGURES.items():
         run[key] = figure(log, name, log_path)
     return run
