@@ -353,7 +353,13 @@ def input_sigma(row, kit, log):
     """One sigma of the DC source that stands for the device's mismatch (V): the threshold shift of a MOSFET, or
     the current of a resistor times the spread of its value."""
     if row["role"] == "mosfet":
-        return kit.threshold_sigma(row["model"], row["params"])
+        # A device written with m = k stands for k fingers drawn apart, each with its own draw, and the probe moves
+        # them together.
+        fingers = float(row["params"].get("m", 1))
+        if not fingers >= 1:
+            raise runner.SimulationError(f"{row['device']} has m = {row['params']['m']}")
+        params = {name: value for name, value in row["params"].items() if name != "m"}
+        return kit.threshold_sigma(row["model"], params) / math.sqrt(fingers)
     names = resistor_prints(row)
     values = runner.printed(log, names)
     spread = math.sqrt(sum((values[name] * sigma) ** 2 for name, (_, sigma) in zip(names, row["parts"])))

@@ -27,15 +27,15 @@ MOS = {  # name: type, drain, gate, source, W, L, islands, fingers per island
     "Xsap": ("plvt", "xa", "rr", "ga", 4, 0.35, 1, 1),
     "Xstan": ("nlvt", "a", "rr", "ga", 4, 0.15, 1, 1),
     "Xstap": ("plvt", "a", "rb", "ga", 4, 0.35, 1, 1),
-    "Xsra": ("nlvt", "xa", "rb", "ra", 4, 0.15, 1, 1),
-    "Xsrap": ("plvt", "xa", "rr", "ra", 4, 0.35, 1, 1),
+    "Xsra": ("nlvt", "xa", "rb", "ra", 8, 0.15, 1, 2),
+    "Xsrap": ("plvt", "xa", "rr", "ra", 8, 0.35, 1, 2),
     "Xoffa": ("p", "ra", "rb", "vdd", 0.84, 0.5, 1, 1),
     "Xsbn": ("nlvt", "xb", "rb", "gb", 4, 0.15, 1, 1),
     "Xsbp": ("plvt", "xb", "rr", "gb", 4, 0.35, 1, 1),
     "Xstbn": ("nlvt", "b", "rr", "gb", 4, 0.15, 1, 1),
     "Xstbp": ("plvt", "b", "rb", "gb", 4, 0.35, 1, 1),
-    "Xsrb": ("nlvt", "xb", "rb", "rb_gate", 4, 0.15, 1, 1),
-    "Xsrbp": ("plvt", "xb", "rr", "rb_gate", 4, 0.35, 1, 1),
+    "Xsrb": ("nlvt", "xb", "rb", "rb_gate", 8, 0.15, 1, 2),
+    "Xsrbp": ("plvt", "xb", "rr", "rb_gate", 8, 0.35, 1, 2),
     "Xoffb": ("p", "rb_gate", "rb", "vdd", 0.84, 0.5, 1, 1),
     "Xs7n": ("n", "d7", "rb", "r7", 8, 0.5, 1, 2),
     "Xs7p": ("plvt", "d7", "rr", "r7", 4, 0.35, 1, 1),
@@ -113,7 +113,7 @@ for unit, rest, unit_end, rest_end, length in (("Xv7", "Xrd7", "su7", "sd7", 29.
     RES[unit] = ("0p35", unit_end, "vss", length, 7)
     RES[f"{rest}a"] = RES[f"{rest}c"] = ("0p35", rest_end, "vss", length, 2)
 
-MIM = ("Xcdeg", "s1", "s2", 33, 24)  # top plate, bottom plate, W, L
+MIM = ("Xcdeg", "s1", "s2", 36.5, 24)  # top plate, bottom plate, W, L
 
 # Port columns from the axis inwards; the quiet ones sit between the signal ones.
 PORTS = ["inp", "vss", "inn", "range", "outp", "vdd", "outn", "cmc", "ibias"]

@@ -46,3 +46,26 @@ def test_sources_replace_chosen_probes():
 def test_unknown_kit_device_fails():
     with pytest.raises(runner.SimulationError, match="no mismatch rule"):
         offset_budget.probed(".subckt d a vss\nXd1 a vss sky130_fd_pr__diode_pw2nd_05v5 area=1\n.ends d\n")
+
+
+class OneSigmaKit:
+    """Threshold sigma of 7 mV for any device, and fails on an m that reaches the kit."""
+
+    def threshold_sigma(self, model, params):
+        assert "m" not in params
+        return 7e-3
+
+
+def test_fingers_written_with_m_draw_apart():
+    row = {"role": "mosfet", "model": "sky130_fd_pr__pfet_01v8_lvt", "params": {"w": "2.53", "l": "1", "m": "7"},
+           "device": "x1.xm6r"}
+    assert offset_budget.input_sigma(row, OneSigmaKit(), "") == pytest.approx(7e-3 / 7 ** 0.5)
+    row["params"] = {"w": "2.53", "l": "1"}
+    assert offset_budget.input_sigma(row, OneSigmaKit(), "") == pytest.approx(7e-3)
+
+
+def test_fewer_than_one_finger_fails():
+    row = {"role": "mosfet", "model": "sky130_fd_pr__pfet_01v8_lvt", "params": {"w": "2.53", "l": "1", "m": "0"},
+           "device": "x1.xm6r"}
+    with pytest.raises(runner.SimulationError, match="m = 0"):
+        offset_budget.input_sigma(row, OneSigmaKit(), "")
