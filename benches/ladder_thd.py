@@ -16,7 +16,7 @@ TRANSIENT = f"""Vdd vdd 0 {{vdd}}
 Vin src 0 dc {{vcm}} sin({{vcm}} {PEAK} {FREQUENCY:g})
 .control
 set num_threads=1
-tran 5n {SETTLE + PERIODS / FREQUENCY:g} 0 5n
+tran 10n {SETTLE + PERIODS / FREQUENCY:g} 0 10n
 wrdata thd.txt v(out)
 .endc
 """

@@ -1,4 +1,5 @@
 """The model against the transistor ladder at the corner, on the block parameters measured there."""
+import argparse
 import pathlib
 import sys
 
@@ -55,12 +56,19 @@ def distortion_figures(nominal, code, range_pin=0):
 
 
 def main():
-    range_pin = ladder_trim.range_argument(__doc__)
-    nominal = blocks.measure(range_pin)
-    cutoffs(nominal, range_pin)
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--range", type=int, choices=sorted(trim.RANGES), default=0, dest="range_pin",
+                        help="level of the range pin: 0 for the 1.00 MHz range, 1 for 250 kHz")
+    parser.add_argument("--cutoffs", action="store_true",
+                        help="the cutoffs alone, without the noise and HD3 comparisons")
+    arguments = parser.parse_args()
+    nominal = blocks.measure(arguments.range_pin)
+    cutoffs(nominal, arguments.range_pin)
+    if arguments.cutoffs:
+        return
     print(f"code = {trim.DEFAULT_CODE}")
-    output_noise(nominal, trim.DEFAULT_CODE, range_pin)
-    distortion_figures(nominal, trim.DEFAULT_CODE, range_pin)
+    output_noise(nominal, trim.DEFAULT_CODE, arguments.range_pin)
+    distortion_figures(nominal, trim.DEFAULT_CODE, arguments.range_pin)
 
 
 if __name__ == "__main__":

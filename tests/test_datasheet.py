@@ -487,3 +487,30 @@ def test_standby_table_fails_without_a_standby_current(tmp_path, monkeypatch, te
     write_supply_log(tmp_path, "tt", text)
     with pytest.raises(datasheet.MissingRun):
         datasheet.standby_table(tmp_path)
+
+
+def test_spec_values_give_each_corner_once(tmp_path):
+    spec_run(tmp_path / "spec", [("noise", "tt", 70.4), ("noise", "ss_hot", 89.2), ("thd", "tt", -65.0)])
+    rows = datasheet.row_values(tmp_path / "spec")
+    assert datasheet.spec_values(rows, "noise") == {"tt": 70.4, "ss_hot": 89.2}
+    with pytest.raises(datasheet.MissingRun):
+        datasheet.spec_values(rows, "range_noise")
+
+
+def test_spec_values_fail_on_a_corner_given_twice(tmp_path):
+    spec_run(tmp_path / "spec", [("noise", "tt", 70.4), ("noise", "tt range_pin=1.0", 72.0)])
+    with pytest.raises(datasheet.MissingRun, match="more than one"):
+        datasheet.spec_values(datasheet.row_values(tmp_path / "spec"), "noise")
+
+
+def test_worst_names_its_corner_in_either_order():
+    assert datasheet.worst({"tt": -65.2, "ss_cold": -59.1}, max) == "-59.1 (ss_cold)"
+    assert datasheet.worst({"ss_cold": -59.1, "tt": -65.2}, max) == "-59.1 (ss_cold)"
+    assert datasheet.worst({"tt": 3.0, "ff_cold": 7.1}, min) == "3.0 (tt)"
+
+
+def test_range_table_fails_without_its_runs(tmp_path):
+    spec_run(tmp_path / "spec", [("noise", "tt", 70.4), ("noise", "ss_hot", 89.2),
+                                 ("range_noise", "tt", 72.6), ("range_noise", "ss_hot", 88.8)])
+    with pytest.raises(datasheet.MissingRun):
+        datasheet.range_table(tmp_path / "spec", tmp_path / "offline", tmp_path / "offset")

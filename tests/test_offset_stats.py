@@ -20,7 +20,7 @@ def population(seed):
 
 def write_run(root, corner, range_pin, sample, out, n2, seed=None):
     name = f"{corner}_range_pin_{range_pin}.0" + (f"_sample_{sample}" if sample else "")
-    folder = root / "spec" / "supply" / name
+    folder = root / "spec" / "offset" / name
     folder.mkdir(parents=True)
     (folder / "run.sp").write_text(f"{CORNERS[corner]}\n.param MC_MM_SWITCH=1\n"
                                    f".option seed={seed or sample or 1} reltol=1e-4\n")
@@ -82,9 +82,9 @@ def test_missing_folder_fails(tmp_path, capsys):
 
 
 def test_missing_sample_fails(runs):
-    for path in (runs / "spec" / "supply" / "ss_hot_range_pin_1.0_sample_13").iterdir():
+    for path in (runs / "spec" / "offset" / "ss_hot_range_pin_1.0_sample_13").iterdir():
         path.unlink()
-    (runs / "spec" / "supply" / "ss_hot_range_pin_1.0_sample_13").rmdir()
+    (runs / "spec" / "offset" / "ss_hot_range_pin_1.0_sample_13").rmdir()
     with pytest.raises(offset_stats.OffsetDataError, match="not 1 to 20"):
         offset_stats.summarize(offset_stats.read_runs(runs), SAMPLES, ["ss_hot"], [1])
 
@@ -95,34 +95,34 @@ def test_missing_corner_fails(runs):
 
 
 def test_missing_log_fails(runs):
-    (runs / "spec" / "supply" / "tt_range_pin_0.0_sample_4" / "run.log").unlink()
+    (runs / "spec" / "offset" / "tt_range_pin_0.0_sample_4" / "run.log").unlink()
     with pytest.raises(offset_stats.OffsetDataError, match="run.log is missing"):
         offset_stats.read_runs(runs)
 
 
 @pytest.mark.parametrize("line", ["out_offset_mv = nan", "out_offset_mv = 1.2.3", "out_offset_mv =", ""])
 def test_garbled_figure_fails(runs, line):
-    log = runs / "spec" / "supply" / "tt_range_pin_0.0_sample_4" / "run.log"
+    log = runs / "spec" / "offset" / "tt_range_pin_0.0_sample_4" / "run.log"
     log.write_text(log.read_text().replace(log.read_text().splitlines()[3], line))
     with pytest.raises(offset_stats.OffsetDataError):
         offset_stats.read_runs(runs)
 
 
 def test_figure_printed_twice_fails(runs):
-    log = runs / "spec" / "supply" / "tt_range_pin_0.0_sample_4" / "run.log"
+    log = runs / "spec" / "offset" / "tt_range_pin_0.0_sample_4" / "run.log"
     log.write_text(log.read_text() + "out_offset_mv = 1.0\n")
     with pytest.raises(offset_stats.OffsetDataError, match="2 times"):
         offset_stats.read_runs(runs)
 
 
 def test_stray_folder_fails(runs):
-    (runs / "spec" / "supply" / "tt range 0").mkdir()
+    (runs / "spec" / "offset" / "tt range 0").mkdir()
     with pytest.raises(offset_stats.OffsetDataError, match="not a run folder"):
         offset_stats.read_runs(runs)
 
 
 def test_drift_needs_the_same_parts(runs):
-    deck = runs / "spec" / "supply" / "ss_hot_range_pin_0.0_sample_2" / "run.sp"
+    deck = runs / "spec" / "offset" / "ss_hot_range_pin_0.0_sample_2" / "run.sp"
     deck.write_text(deck.read_text().replace(".option seed=2 ", ".option seed=99 "))
     table = offset_stats.summarize(offset_stats.read_runs(runs), SAMPLES, ["ss_cold", "ss_hot"], [0])
     with pytest.raises(offset_stats.OffsetDataError, match="seed"):

@@ -30,12 +30,12 @@ def figure(log, name, where):
 
 
 def read_run(folder):
-    """One run of the supply bench: its corner, range, sample, seed, conditions and offsets (mV).
+    """One run of the offset bench: its corner, range, sample, seed, conditions and offsets (mV).
 
     The process carries the resistor and capacitor corners that the deck's first line adds."""
     match = RUN_FOLDER.match(folder.name)
     if not match:
-        raise OffsetDataError(f"{folder}: not a run folder of the supply bench")
+        raise OffsetDataError(f"{folder}: not a run folder of the offset bench")
     log_path, deck_path = folder / "run.log", folder / "run.sp"
     for path in (log_path, deck_path):
         if not path.is_file():
@@ -58,8 +58,8 @@ def read_run(folder):
 
 
 def read_runs(root):
-    """Every run under a signoff sim output folder of the supply bench."""
-    bench = pathlib.Path(root) / "spec" / "supply"
+    """Every run under a signoff sim output folder of the offset bench."""
+    bench = pathlib.Path(root) / "spec" / "offset"
     if not bench.is_dir():
         raise OffsetDataError(f"{bench} is missing")
     runs = [read_run(folder) for folder in sorted(bench.iterdir()) if folder.is_dir()]
@@ -153,7 +153,7 @@ def names(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Sigma and 3 sigma of out and n2 less vcm over the mismatch "
-                                                 "samples of a signoff sim run of the supply bench")
+                                                 "samples of a signoff sim run of the offset bench")
     parser.add_argument("folder", help="the --out folder of signoff sim")
     parser.add_argument("--samples", type=int, required=True, help="samples each corner and range must hold")
     parser.add_argument("--corners", type=names, required=True, help="comma-separated corner names")
