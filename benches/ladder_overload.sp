@@ -13,6 +13,8 @@ ladder recovery after the input is held at vdd, then at vss, for 20 us through 4
 Vdd vdd 0 {vdd}
 Vin src 0 dc {vcm+0.2} pwl(0 {vcm+0.2} 1u {vcm+0.2} 1.01u {overload_level} 21u {overload_level} 21.01u {vcm+0.2})
 
+.option klu
+
 .control
 set num_threads=1
 save v(out) v(xdut.cmc) v(xdut.cmr)

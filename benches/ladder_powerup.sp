@@ -14,6 +14,8 @@ ladder settling from a 1 us supply ramp, from enable, and after a trim code load
 Vdd vdd 0 dc {vdd} pwl(0 {vdd*(1-supply_ramps)} {ramp} {vdd})
 Vin src 0 dc {vcm+0.2}
 
+.option klu
+
 .control
 set num_threads=1
 save v(out) v(xdut.bias_on) v(xdut.cmc) v(xdut.cmr) v(xdut.cp) v(xdut.cn) v(vcm)

@@ -7,6 +7,8 @@ output offset at the default code with the input at vcm, from the operating poin
 Vdd vdd 0 {vdd}
 Vin src 0 dc {vcm}
 
+.option klu
+
 .control
 set num_threads=1
 op

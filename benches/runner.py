@@ -69,9 +69,14 @@ def run_block(name, body, temp=None, vdd=None):
     return _simulate(name, [header(temp, vdd), cells(), body])
 
 
+# KLU solves the extracted core's matrix faster than ngspice's default solver, but ngspice has no noise analysis with it.
+_NOISE = re.compile(r"^\s*noise\s", re.I | re.M)
+
+
 def _simulate(name, parts):
     deck = folder() / f"{name}.sp"
-    deck.write_text("\n".join([f"* {name}", *parts, ".end", ""]))
+    solver = [] if any(_NOISE.search(part) for part in parts) else [".option klu"]
+    deck.write_text("\n".join([f"* {name}", *parts, *solver, ".end", ""]))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder(), capture_output=True, text=True,
                             timeout=1200)
     log = result.stdout + result.stderr

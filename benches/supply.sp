@@ -7,6 +7,8 @@ idle supply current and output offsets at the default code
 Vdd vdd 0 {vdd}
 Vin src 0 dc {vcm}
 
+.option klu
+
 .control
 set num_threads=1
 tran 10n 30u 0 20n

@@ -8,7 +8,8 @@ finding 20. A fourth review, of the folded-cascode buffer and the larger bias co
 24. A fifth review ran the landed design through power-up, overload and the input range and read the plan for the
 large-signal common-mode path, and gave findings 25 to 27, 32 and 33. Findings 35 to 37 came from transients of the
 first cut of that path and of a trial of its fix. Findings 28 to 31 and 34 concern the noise and offset of the
-250 kHz range and are not built yet.
+250 kHz range. A sixth review, of the output groups split into a unit and a rest of seven fingers for that range,
+worked cases by hand and gave findings 38 to 43.
 Every fix is in the cells and benches of this repository. The last column names the test or run that covers the
 case, and what it showed on the schematic is in ``doc/failures.rst`` and in the results table of the README.
 
@@ -193,6 +194,49 @@ case, and what it showed on the schematic is in ``doc/failures.rst`` and in the 
      - medium
      - No change to the circuit. The datasheet gives the linear range and the clamp levels at every corner.
      - ``ladder_dc`` in ``make datasheet``
+   * - 28
+     - Over ten mismatch samples out less vcm has a sigma of 4.3 mV in the 1 MHz range and 14.4 mV in the 250 kHz
+       range (up to +28.7 mV), from Gm2's output imbalance into the terminations.
+     - medium
+     - ``offset_budget`` finds the threshold mismatch of the PMOS output devices M6 to M9 behind 70% of the
+       variance in the 1 MHz range. The range now keeps one of eight output fingers with twice its gate swing, and
+       its sigma fell to about 1.3 times the main range's. The 1 MHz range keeps about 4 mV against the 3 mV aimed
+       at, which would need four times the output devices' gate area (pending).
+     - rows output_offset and range_output_offset over five samples in CI; ``make offset`` (20 samples at tt,
+       ss_cold and ss_hot in both ranges) and ``make offset_budget``
+   * - 29
+     - Cutting the output devices' noise power by four leaves the range's noise at no less than half of today's,
+       98.8 uV at ss_hot.
+     - high
+     - ``noise_budget_250k`` before the change showed the output groups at 85% of the range's power and the rest at
+       77 uV at ss_hot, so the cut had to be eight with the rest lowered too. One of eight fingers at the same density
+       with twice the gate swing cut the output groups' power by 7.4 to 7.7, and the common-mode noise of the bias,
+       loads and switches fell with it.
+     - row range_noise at tt and ss_hot; ``noise_budget`` and ``noise_budget_250k`` (doc/offline_runs.rst)
+   * - 30
+     - A quarter-area finger's random imbalance falls by two, not four, so the range's offset stays about twice the
+       main range's.
+     - medium
+     - Held. The unit finger has an eighth of the group's area, and with a quarter of the Gm its offset is about
+       4/sqrt(8) = 1.4 times the main range's, which the budget confirms (5.5 against 4.3 mV at tt).
+     - row range_output_offset; ``offset_budget_250k``
+   * - 31
+     - With the output gates back on node A, the range's 200 kHz THD tone meets the pending M6 case at ss_cold.
+     - low
+     - Not closed. Node A swings twice as much in both ranges and the unit finger twice its relative current in the
+       range, so M7 of Gm1 falls below the 50 mV rule at 200 kHz at ss_cold. THD in the range stays below -64 dBc at
+       every corner. Three attempts are recorded and the case is pending.
+     - ``gyrator_headroom`` at 800 kHz and, in the range, at 200 kHz at every corner (``make headroom``); row
+       range_thd
+   * - 34
+     - Separate source resistors for four fingers at constant density need about 70,000 um^2 more on the core.
+     - medium
+     - Every group's unit and rest resistors are 0p35 bars, seven in series for the unit and four two by two for
+       the rest, which costs far less than 1p41 bars and keeps the ratio over temperature. The added gate and switch
+       load on A, B, xa and xb is taken by a larger phase-lead capacitor. The core is 35,377 um^2 against its
+       30,000 um^2 budget (pending).
+     - the core's area in ``signoff run signoff/gyrator_core.toml``; ``gm_phase`` on the extracted core; row
+       inductor_loss
    * - 32
      - Anti-parallel diodes across cmr's 4 MOhm pass picoamperes at 0.2 V, and a ready signal from the bias alone
        releases at about 3 us with cmr near 0.25 V, which leaves a 60 us tail.
@@ -234,3 +278,47 @@ case, and what it showed on the schematic is in ``doc/failures.rst`` and in the 
      - The follower is held on after its comparison closes, and cp, cn and mid are precharged, so the loop starts
        near balance. cmr's low-pass and the noise are unchanged.
      - ``ladder_powerup`` at every corner
+   * - 38
+     - In the range the unit output device of Gm1 swings to 1.47 times its bias at the 200 kHz tone, against 1.23 in
+       the 1 MHz range at 800 kHz, and its source resistor takes about 42 mV more, which leaves M6 below zero margin
+       at ss_cold.
+     - high
+     - Confirmed on the schematic: M7 of Gm1 holds -15.3 mV at ss_cold. THD in the range is -64.5 dBc there, so the
+       excursion costs no row. Pending with three attempts.
+     - ``gyrator_headroom`` at 200 kHz in the range; row range_thd
+   * - 39
+     - The upward common-mode authority on cp and cn falls eightfold in the range (0.047 uA per output), so a
+       common mode left low after power-up or overload closes slowly, and a part at 3.5 sigma of output imbalance
+       has none.
+     - medium
+     - The large-signal path sources 7 uA and more outside its window in both ranges. ``ladder_powerup`` in the range
+       settles in 8.7 to 29 us at tt and ss_cold on the schematic, where the previous output stage did not settle
+       within 30 us, and the range's overload recovery is reported in the datasheet. No row holds the range's
+       start-up.
+     - ``ladder_powerup --at range_pin=1``, ``ladder_overload_250k`` (doc/offline_runs.rst, datasheet)
+   * - 40
+     - CN and CP are not split, so cmc moves by about 200 mV between the ranges, and a range change while running
+       would leave out about 53 mV off for 64 us through cmr's low-pass.
+     - medium
+     - The cmr follower catches the step: out is within 1 mV 4.0 to 5.0 us after the range pin changes at tt and
+       ss_cold (schematic core), so CN and CP stay whole.
+     - ``ladder_range_switch`` at every corner (``make datasheet``)
+   * - 41
+     - CN sat on the unit's NMOS cascode, which then ran at 1.4 times the density of its replica Xbnt and lost about
+       22 mV of headroom.
+     - medium
+     - CN and CP moved to the rest's cascode, which carries only their current in the range.
+     - ``gyrator_headroom``; ``gm_char``
+   * - 42
+     - The lvt switches that tie the NMOS rest gates to d7 and d9 leak off the unit diode at ff and 125 C, which
+       takes 1.5 to 3% off the range's Gm.
+     - medium
+     - Regular-threshold switches at L = 0.5 um. The ratio of the ranges at ff, 1.62 V, 125 C went from 4.0085 to
+       4.0024.
+     - ``gm_char`` at the corners and crossings
+   * - 43
+     - A narrower Xc4 gains less for the doubled swing at A than M4 loses.
+     - low
+     - Not taken: on the schematic Xc4 at 24 um rose from 11.3 to 18.1 mV at ss_hot, 800 kHz, and a wider one fell to
+       3.6 mV, and M4 was never the device with the least margin. Recorded in doc/failures.rst.
+     - ``gyrator_headroom``

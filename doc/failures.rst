@@ -391,6 +391,18 @@ Drawn core
   wider than the passive corners alone, so the ideal-ladder target of the banks moved from 1.02 to 1.055 MHz. The
   default code now reads 1037 kHz at tt, and the trim returns codes 1 to 2 at ss_cold and 27 to 28 at ff_cold.
 
+Core area after the split output groups
+---------------------------------------
+
+The core was 37,293 um^2 before the output groups were split, against the plan's 30,000 um^2, with rows of unequal
+length. Every rest is seven islands of the unit's size and every group has seven plus four 0p35 bars, so the split
+roughly tripled the island count and added 115 bars. The redraw came to 34,562 um^2 in three steps: the rows were
+rebalanced by moving devices and bars between them, the island gap, track pitch and column pitch were tightened
+within the DRC rules, and the met3 columns were placed around the phase-lead capacitor. The previous core with
+perfectly balanced rows would have needed about 30,500 um^2 by the same estimate. The wider rest-gate switches and the larger capacitor later
+made it 35,377 um^2. The rows are 73 to 89 um long, set by the D7/SN and D9/SP rows, and no row can be merged away at
+that width. The budget stays pending.
+
 Trim over the model's population
 --------------------------------
 

@@ -111,3 +111,17 @@ def test_operating_point_from_the_transient_fallback_fails():
     log = "Warning: Dynamic gmin stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
     with pytest.raises(runner.SimulationError):
         runner.check_operating_point(log, "x")
+
+
+class Finished:
+    returncode = 0
+    stdout = ""
+    stderr = ""
+
+
+def test_klu_for_every_analysis_but_noise(run_folder, monkeypatch):
+    monkeypatch.setattr(runner.subprocess, "run", lambda *args, **kwargs: Finished())
+    runner._simulate("transient", ["Vdd vdd 0 1.8", ".control\ntran 1n 1u\n.endc"])
+    runner._simulate("spectrum", ["Vdd vdd 0 1.8", ".control\nnoise v(out) Vin dec 20 1k 1meg\n.endc"])
+    assert ".option klu" in (run_folder / "transient.sp").read_text().splitlines()
+    assert "klu" not in (run_folder / "spectrum.sp").read_text()

@@ -21,8 +21,10 @@ layout.
 
 In the 250 kHz range the terminations are four times larger and each Gm four times smaller on the same banks. A
 transmission gate in each termination shorts a 120 kOhm section at the driven end of the resistor (in for Rs, vcm
-for RL), and the gates of each transconductor's output devices move from node A (B) to the quarter tap of Rf, which
-carries a quarter of the signal and no DC current.
+for RL). Every output group of a transconductor is eight equal fingers, a unit with its own source resistor and a rest
+of seven. In the 1 MHz range all eight take the middle tap of Rf. In the 250 kHz range the rest is off and the unit
+takes node A (B), with twice the swing, so Gm falls by four while the output stage's noise power falls by eight.
+Both factors are resistor and finger ratios, and the ratio of the ranges stays 4.00 within 0.1% at every corner.
 
 | Cell | Contents |
 |---|---|
