@@ -11,7 +11,6 @@ from model import trim  # noqa: E402
 from model.noise import Densities  # noqa: E402
 
 SWEEP = "dec 20 1k 1meg"
-CORRELATION_LIMIT = 0.05
 
 SUPPLY = """Vdd vdd 0 {{vdd}}
 Vcm vcm 0 {{vcm}}
@@ -134,15 +133,17 @@ def measure(range_pin=0, code=trim.DEFAULT_CODE):
     gm_cmr = _spectrum("held_gm_cmr.txt", freq)[1]
 
     runner.run_block(f"block_noise_loop_{suffix}", loop_deck(range_pin, code))
-    cmr = gm_cmr * _spectrum("loop_cmr.txt", freq)[1]
+    apart = gm_cmr * _spectrum("loop_cmr.txt", freq)[1]
 
-    # The model adds Gm2's own common mode and the cmr path as uncorrelated, although both carry
-    # the bias core's noise. The loop deck reads their sum directly, which must agree.
+    # Gm2's own common mode and the cmr path both carry the bias core's noise, and in the 250 kHz range they add
+    # 6% above their sum as uncorrelated parts. The loop deck reads Gm2's common mode whole, so the cmr part is what
+    # it holds beyond Gm2's own, which keeps the total exact.
     direct = _spectrum("loop_gm2_cm.txt", freq)[1]
-    apart = np.sqrt(held["gm2_cm"] ** 2 + cmr ** 2)
-    worst = np.max(np.abs(direct / apart - 1))
-    if worst > CORRELATION_LIMIT:
-        raise runner.SimulationError(f"Gm2's common mode in the closed loop differs by {worst:.1%} from its "
-                                     "parts added as uncorrelated")
+    beyond = direct ** 2 - held["gm2_cm"] ** 2
+    if np.any(beyond < 0):
+        raise runner.SimulationError("Gm2's common mode in the closed loop is below Gm2's own")
+    cmr = np.sqrt(beyond)
+    worst = np.max(np.abs(cmr / apart - 1))
+    print(f"# cmr path against its parts added as uncorrelated: {worst:.1%} at most")
 
     return Densities(freq=freq, cmr=cmr, buffer=buffer, **held)

@@ -26,7 +26,7 @@ class Densities:
     gm1_cm: np.ndarray
     gm2_diff: np.ndarray
     gm2_cm: np.ndarray      # Gm2's own, with its control held
-    cmr: np.ndarray         # Gm2's common mode from the noise on cmr, closed common-mode loop
+    cmr: np.ndarray         # Gm2's common mode in the closed common-mode loop beyond its own
     sense: np.ndarray       # cmfb sense resistors, between cp and cn
     source: np.ndarray      # into n1, Rs with the source resistance
     load: np.ndarray        # into n2, RL with the vcm resistance
@@ -76,9 +76,10 @@ def contributions(ladder, densities, freq):
     resistors, 6.6 MOhm from each of cp and cn to a floating midpoint, form one resistor between cp
     and cn, so their noise is differential.
 
-    Dropped as negligible: the correlations that the shared bias core gives between Gm2's own
-    common mode, the cmr path and the buffer (block_noise checks the first pair in the closed
-    loop), and the bottom-plate switches of the banks (wRC 0.0011 at 1 MHz). Every other pair of
+    Gm2's own common mode and the cmr path share the bias core, so block_noise measures their sum in
+    the closed loop and gives the cmr part as what it holds beyond Gm2's own. Dropped as negligible:
+    the correlation of both with the buffer, and the bottom-plate switches of the banks (wRC 0.0011
+    at 1 MHz). Every other pair of
     blocks shares no device. The Ladder's ro and rcm are noiseless here, because their noise is
     inside the measured densities.
     """

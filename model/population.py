@@ -11,13 +11,13 @@ SEED = 20261224
 PARTS = 1000
 
 # RELATIVE SIGMAS
-# From 100 seeded mismatch samples of benches/mismatch.py at tt, 27 C, 1.80 V, extracted core
-# (signoff sim benches/offline.toml mismatch --corner tt --samples 100). Gm1 and Gm2 share the
+# From 40 seeded mismatch samples of benches/mismatch.py at tt, 27 C, 1.80 V, extracted core of commit f705f36
+# (signoff sim benches/offline.toml mismatch --corner tt --samples 40). Gm1 and Gm2 share the
 # bias core, so most of their spread is common. The banks' figure is from 100 samples of
 # bank_cap at tt (0.35 fF in 2.8 pF at code 0).
 SIGMA = {
-    0: {"gm_mean": 0.0132, "gm_ratio": 0.0088, "lag_deg": 0.060, "r": 0.0015},
-    1: {"gm_mean": 0.0128, "gm_ratio": 0.0103, "lag_deg": 0.015, "r": 0.0007},
+    0: {"gm_mean": 0.0121, "gm_ratio": 0.0082, "lag_deg": 0.085, "r": 0.0013},
+    1: {"gm_mean": 0.0123, "gm_ratio": 0.0085, "lag_deg": 0.024, "r": 0.0007},
 }
 SIGMA_BANK = 1.3e-4
 

@@ -157,11 +157,19 @@ def test_measure_assembles_the_blocks(run_folder, monkeypatch):
     np.testing.assert_allclose(found.freq, FREQ)
 
 
-def test_correlated_common_mode_fails(run_folder, monkeypatch):
+def test_correlated_common_mode_counts_whole(run_folder, monkeypatch):
     # Gm2's own common mode and the cmr path adding in amplitude, not in power
     tables = {**TABLES, "loop_gm2_cm.txt": 4e-12 + 4e-6 * 3e-7}
     monkeypatch.setattr(runner, "run_block", fake_simulator(run_folder, tables))
-    with pytest.raises(runner.SimulationError):
+    found = block_noise.measure()
+    assert math.hypot(found.gm2_cm[0], found.cmr[0]) == pytest.approx(4e-12 + 4e-6 * 3e-7)
+    assert found.gm2_cm[0] == pytest.approx(4e-12)
+
+
+def test_loop_below_gm2_alone_fails(run_folder, monkeypatch):
+    tables = {**TABLES, "loop_gm2_cm.txt": 3e-12}
+    monkeypatch.setattr(runner, "run_block", fake_simulator(run_folder, tables))
+    with pytest.raises(runner.SimulationError, match="below"):
         block_noise.measure()
 
 

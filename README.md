@@ -52,7 +52,7 @@ every bias current is off and out is at high impedance.
 ## Results
 
 Figures from `signoff run signoff/filter.toml` and `signoff run signoff/gyrator_core.toml`, the runs that CI makes,
-on commit c1b5b8f (the cells and benches of this revision). The ladder rows simulate the gyrator core extracted from its layout (capacitance only) with the
+on commit f705f36, run by `.ci/run` on a clean clone. The ladder rows simulate the gyrator core extracted from its layout (capacitance only) with the
 other blocks from their schematics; signoff labels such rows "met on the schematic" because those blocks are not
 drawn. Each row is the worst over the corners tt, ss_cold, ss_hot and ff_cold, or over five mismatch samples at tt
 where the row says so. The rows of the trim population take tt, ss_cold and ff_cold at 27 C and 1.80 V, as the trim
@@ -60,48 +60,51 @@ procedure does.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Cutoff after trim, error from 1.00 MHz | within 12% | -4.35% | ss_hot |
-| Cutoff after trim, five mismatch samples | within 12% | -0.67% | tt |
-| Cutoff after trim, stretch | within 6% | -4.35% (met) | ss_hot |
-| Cutoff before trim, at code 11 (reported) | none | -23.3% to +40.5% | ss_hot, ff_cold |
-| Passband peaking after trim | at most 0.5 dB | 0.015 dB | ff_cold |
-| Trim span up from code 11 | at least 30% | 31.7% | ss_cold |
+| Cutoff after trim, error from 1.00 MHz | within 12% | -3.32% | ss_cold |
+| Cutoff after trim, five mismatch samples | within 12% | -0.92% | tt |
+| Cutoff after trim, stretch | within 6% | -3.32% (met) | ss_cold |
+| Cutoff before trim, at code 11 (reported) | none | -22.5% to +34.4% | ss_hot, ff_cold |
+| Passband peaking after trim | at most 0.5 dB | 0.012 dB | ss_hot |
+| Trim span up from code 11 | at least 30% | 32.1% | ss_cold |
 | Trim span down from code 11 | at least 30% | 30.4% | ss_cold |
-| Largest trim step | at most 3% | 2.83% | ff_cold |
-| THD, 200 kHz, 100 mV peak | at most -40 dBc | -59.2 dBc | ss_cold |
-| Output noise, 1 kHz to 1 MHz | at most 100 uV | 89.3 uV | ss_hot (70.3 uV at tt) |
-| Supply current | at most 400 uA | 324.8 uA | tt |
+| Largest trim step | at most 3% | 2.92% | ff_cold |
+| THD, 200 kHz, 100 mV peak | at most -40 dBc | -59.5 dBc | ss_cold |
+| Output noise, 1 kHz to 1 MHz | at most 100 uV | 89.2 uV | ss_hot (70.4 uV at tt) |
+| Supply current | at most 400 uA | 330.3 uA | tt |
 | Buffer phase margin into 2 pF | at least 55 deg | 62.4 deg | ff_cold |
-| Common-mode loop phase margin | at least 45 deg | 76.8 deg | ff_cold |
+| Common-mode loop phase margin | at least 45 deg | 77.0 deg | ff_cold |
 | Bias settling after a 1 us ramp | at most 20 us | 2.60 us | ss_hot |
-| Shape against Butterworth, 10 kHz to 2 MHz | at most 1 dB | 0.28 dB | tt |
-| 6 MHz rejection from a supply ramp | at least 30 dB | 41.6 dB | ff_cold |
-| Model cutoff against the extracted core, codes 0, 11 and 31 (model) | within 3% | -0.73% to +0.62% | ff_cold, ss_hot |
-| Cutoff after the trim procedure, 1,000 model parts at 27 C (model) | within 3% | -1.61% to +1.44% | ss_cold |
-| Cutoff before trim, 1,000 model parts at 27 C (model, reported) | none | -24.5% to +41.9% | ss_cold, ff_cold |
-| 250 kHz range: cutoff after trim, error from 250 kHz | within 12% | -6.21% | ss_hot |
-| 250 kHz range: peaking after trim | at most 0.5 dB | 0.036 dB | ss_hot |
-| 250 kHz range: shape against Butterworth, 2.5 kHz to 500 kHz | at most 1 dB | 0.31 dB | tt |
-| 250 kHz range: THD, 200 kHz, 100 mV peak | at most -40 dBc | -63.8 dBc | ff_cold |
-| 250 kHz range: output noise, 1 kHz to 1 MHz | at most 100 uV | 197.6 uV, not met (pending) | ss_hot (163.0 uV at tt) |
-| Out within 1 mV after a 1 us supply ramp (own row) | at most 10 us | 7.82 us | ss_cold |
-| Out within 1 mV after enable rises (own row) | at most 10 us | 4.43 us | tt |
-| Out within 1 mV after a trim code loaded 5 us after the ramp (own row) | at most 10 us | 3.92 us | ss_cold |
-| Out within 1 mV after in is held at vdd for 20 us (own row) | at most 10 us | 7.09 us | ss_cold |
-| Out within 1 mV after in is held at vss for 20 us (own row) | at most 10 us | 6.91 us | ss_cold |
-| Switched common-mode sources at the operating point (own row) | at most 1 nA | 0.027 nA | ss_hot |
-| Supply current with enable low (own row) | at most 1 uA | 0.99 nA | tt |
-| Floating inductor's series loss at 1 MHz (100/Q), drawn core | within 5% | -1.68% to +0.92% | ff_cold, ss_hot |
+| Shape against Butterworth, 10 kHz to 2 MHz | at most 1 dB | 0.18 dB | tt |
+| 6 MHz rejection from a supply ramp | at least 30 dB | 40.8 dB | ff_cold |
+| Model cutoff against the extracted core, codes 0, 11 and 31 (model) | within 3% | -2.10% to +1.86% | ff_cold |
+| Cutoff after the trim procedure, 1,000 model parts at 27 C (model) | within 3% | -1.46% to +1.46% | ss_cold |
+| Cutoff before trim, 1,000 model parts at 27 C (model, reported) | none | -23.6% to +37.4% | ss_cold, ff_cold |
+| 250 kHz range: cutoff after trim, error from 250 kHz | within 12% | -3.58% | ss_hot |
+| 250 kHz range: peaking after trim | at most 0.5 dB | 0.046 dB | ss_hot |
+| 250 kHz range: shape against Butterworth, 2.5 kHz to 500 kHz | at most 1 dB | 0.67 dB | tt |
+| 250 kHz range: THD, 200 kHz, 100 mV peak | at most -40 dBc | -57.0 dBc | ss_hot |
+| 250 kHz range: output noise, 1 kHz to 1 MHz | at most 100 uV | 89.5 uV | ss_hot (72.6 uV at tt) |
+| Out within 1 mV after a 1 us supply ramp (own row) | at most 10 us | 8.01 us | ss_cold |
+| Out within 1 mV after enable rises (own row) | at most 10 us | 4.41 us | tt |
+| Out within 1 mV after a trim code loaded 5 us after the ramp (own row) | at most 10 us | 3.83 us | ss_cold |
+| Out within 1 mV after in is held at vdd for 20 us (own row) | at most 10 us | 7.14 us | ss_cold |
+| Out within 1 mV after in is held at vss for 20 us (own row) | at most 10 us | 9.16 us | ss_hot |
+| Switched common-mode sources at the operating point (own row) | at most 1 nA | 0.028 nA | ss_hot |
+| Supply current with enable low (own row) | at most 1 uA | 1.93 nA | tt |
+| Out less vcm, five mismatch samples, 1 MHz range (own row) | within 9 mV | -4.81 mV | tt |
+| Out less vcm, five mismatch samples, 250 kHz range (own row) | within 18 mV | +8.04 mV | tt |
+| Floating inductor's series loss at 1 MHz (100/Q), drawn core | within 5% | -2.13% to +3.23% | ff_cold, ss_cold |
 
 `signoff/gyrator_core.toml` ends SIGNOFF PASS: zero DRC errors in Magic's and KLayout's decks, an LVS match and the
-inductor row at every corner. `signoff/filter.toml` ends SIGNOFF OPEN, because the noise row of the 250 kHz range is
-missed at tt and ss_hot and stands on `signoff/pending`. Every other row of the ladder is met, the model rows included,
-and the four planted faults are caught (the bias start-up branch left open, the banks' MSB drawn with half its units,
-the cmfb's switched sources cut off from cp and cn, and a swapped gate in the core's layout). The rows marked "own
-row" are ours, in `signoff/filter.toml`, and hold the power-up, overload and standby behaviour. `signoff/pending` also
-lists the design's own open cases, which no row of the specification judges. The model rows
-come from `model/` on block parameters measured at each corner (`model_check`, `model_trim`), and `doc/datasheet.md`
-sets out the figures of this run with their sources.
+inductor row at every corner. `signoff/filter.toml` ends SIGNOFF PASS: every row of the ladder is met, the model rows
+and the 250 kHz range's noise included, and the four planted faults are caught (the bias start-up branch left open,
+the banks' MSB drawn with half its units, the cmfb's switched sources cut off from cp and cn, and a swapped gate in
+the core's layout). The rows marked "own row" are ours, in `signoff/filter.toml`, and hold the power-up, overload,
+standby and offset behaviour. `signoff/pending` lists the design's own open cases, which no row of the specification
+judges: the headroom rule near the cutoff and at one crossing, the core's area budget and the offset sigma aimed at
+in the 1 MHz range. The model rows come from `model/` on block parameters measured at each corner (`model_check`,
+`model_trim`), and `doc/datasheet.md` sets out the figures with their sources. `.ci/run` took 9.2 minutes on eight
+cores.
 
 Figures that no row judges, from `signoff sim` runs recorded in `doc/offline_runs.rst` (extracted core, unless the row says
 schematic):
@@ -114,8 +117,10 @@ schematic):
 | Out within 1 mV after in is held at vdd or vss for 20 us (four CI corners) | 2.3 to 7.1 us (CI rows) | 8.8 to 43.2 us (`ladder_overload_250k`) |
 | Supply current with enable low at ff and 125 C, 1.62 and 1.98 V | 690 and 727 nA | same |
 
-The noise of the 250 kHz range (163.1 uV at tt at code 12, 197.6 uV at ss_hot at code 2) is about twice the main
-range's, because the outputs' noise current is the same while Gm falls by four. Each range is trimmed on its own at its own tone, and at tt both trim to code 12.
+The noise of the 250 kHz range (72.6 uV at tt at code 12, 89.5 uV at ss_hot at code 2) is close to the main range's,
+because the range keeps an eighth of each output group. Before that change it read 163.1 and 197.6 uV, since the
+output devices' noise current was the same in both ranges while Gm fell by four. Each range is trimmed on its own at
+its own tone.
 
 ![AC response at tt](doc/ladder_ac_tt.png)
 
@@ -126,8 +131,9 @@ shape error of 0.28 dB.
 
 ![Gyrator core](doc/gyrator_core_layout.png)
 
-The gyrator core measures 197 um by 176 um (34,562 um^2, `gyrator_core.area_um2`) and carries 3.48 pF of wiring
-capacitance in all (`gyrator_core.wiring_fF`, 3477 fF, from Magic's extraction through signoff's pex). Gm1 and Gm2
+The gyrator core measures 35,377 um^2 (`gyrator_core.area_um2`, above the plan's 30,000 um^2, pending) and carries
+3.59 pF of wiring capacitance in all (`gyrator_core.wiring_fF`, 3592 fF, from Magic's extraction through signoff's
+pex). Gm1 and Gm2
 are one transconductor cell placed twice and mirrored about the core's axis. Every finger or stack is its own diffusion island.
 Each output group is a unit finger in the middle of its rest of seven, with shorted dummies at the ends, and each
 unit's 0p35 source bars stand between the two parallel chains of its rest. The input pairs and their split tails are
