@@ -135,15 +135,17 @@ def measure(range_pin=0, code=trim.DEFAULT_CODE):
     runner.run_block(f"block_noise_loop_{suffix}", loop_deck(range_pin, code))
     apart = gm_cmr * _spectrum("loop_cmr.txt", freq)[1]
 
-    # Gm2's own common mode and the cmr path both carry the bias core's noise, and in the 250 kHz range they add
-    # 6% above their sum as uncorrelated parts. The loop deck reads Gm2's common mode whole, so the cmr part is what
-    # it holds beyond Gm2's own, which keeps the total exact.
+    # Gm2's own common mode and the cmr path both carry the bias core's noise, and in the 250 kHz range the loop
+    # takes part of Gm2's own away, so they do not add as uncorrelated parts. Both reach out by the same transfer,
+    # so the closed loop's reading of Gm2's common mode is used whole: Gm2's own up to that reading, and the cmr
+    # part for what it holds beyond.
     direct = _spectrum("loop_gm2_cm.txt", freq)[1]
-    beyond = direct ** 2 - held["gm2_cm"] ** 2
-    if np.any(beyond < 0):
-        raise runner.SimulationError("Gm2's common mode in the closed loop is below Gm2's own")
-    cmr = np.sqrt(beyond)
-    worst = np.max(np.abs(cmr / apart - 1))
-    print(f"# cmr path against its parts added as uncorrelated: {worst:.1%} at most")
+    if not np.all(np.isfinite(direct)) or np.any(direct < 0):
+        raise runner.SimulationError("Gm2's common mode in the closed loop is not a noise density")
+    parts = np.hypot(held["gm2_cm"], apart)
+    print(f"# Gm2's common mode in the loop against its parts added as uncorrelated: "
+          f"{np.max(np.abs(direct / parts - 1)):.1%} at most")
+    held["gm2_cm"] = np.minimum(held["gm2_cm"], direct)
+    cmr = np.sqrt(direct ** 2 - held["gm2_cm"] ** 2)
 
     return Densities(freq=freq, cmr=cmr, buffer=buffer, **held)

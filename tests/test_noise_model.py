@@ -166,10 +166,18 @@ def test_correlated_common_mode_counts_whole(run_folder, monkeypatch):
     assert found.gm2_cm[0] == pytest.approx(4e-12)
 
 
-def test_loop_below_gm2_alone_fails(run_folder, monkeypatch):
+def test_loop_below_gm2_alone_counts_whole(run_folder, monkeypatch):
     tables = {**TABLES, "loop_gm2_cm.txt": 3e-12}
     monkeypatch.setattr(runner, "run_block", fake_simulator(run_folder, tables))
-    with pytest.raises(runner.SimulationError, match="below"):
+    found = block_noise.measure()
+    assert found.gm2_cm[0] == pytest.approx(3e-12)
+    assert found.cmr[0] == pytest.approx(0.0)
+
+
+def test_loop_reading_garbled_fails(run_folder, monkeypatch):
+    tables = {**TABLES, "loop_gm2_cm.txt": float("nan")}
+    monkeypatch.setattr(runner, "run_block", fake_simulator(run_folder, tables))
+    with pytest.raises(runner.SimulationError):
         block_noise.measure()
 
 
