@@ -334,6 +334,12 @@ source resistors take the larger current. THD at 200 kHz in the 250 kHz range st
 -68.0 dBc at ss_hot (``ladder_thd_250k``, schematic), so the short excursions below the rule cost no row. The case
 stays on the pending list with these figures.
 
+The full ``gyrator_headroom`` record on commit f705f36 (doc/offline_runs.rst, section "Headroom") showed a cost of
+attempt 3b that the two corners above did not: with the tone at a fifth of the cutoff, M5 of Gm2 holds 47.9 mV at
+ss_cold in the 1 MHz range, below the rule, because the narrower Xc4 and Xc5 raise q4 and q5. Xc4 at 34 um gave
+55.1 mV there and 15.2 instead of 21.9 mV at ss_hot near the cutoff (schematic). The 24 um load cascodes were kept,
+since the extracted core, its phase-lead capacitor and the noise at ss_hot had been set with them.
+
 Bias start-up with its real loads
 ---------------------------------
 

@@ -1,16 +1,16 @@
 Offline runs
 ============
 
-These runs are too long or too many for CI, or cover corners that CI does not run. The sections on headroom and
-linearity, the two sections on the crossings, the output offset, the mismatch table and the supply rejection were run
-on commit 1fab13f, which holds the larger bias core, the reworked buffer, the larger common-mode devices and the wider
-load cascodes. The sections on block figures, Gm phase, the floating inductor, the trim banks, the node capacitance
-and the terminations come from commit 906f684 and were not run again; the bias, the buffer, the common-mode devices
-and the load cascodes have changed since. Every run takes the nominal sample only (``--samples 0``) except for the
-output offset and the mismatch table. The ladder benches simulate the gyrator core as extracted from ``build/gds/gyrator_core.gds`` and the other
-blocks from their schematics. ``gm_char`` and ``gm_hd3`` run one transconductor from its schematic, and
-``gyrator_headroom`` runs with ``--schematic`` because it probes devices by their schematic names. Each section names
-its bench, its corners and its netlist.
+These runs are too long or too many for CI, or cover corners that CI does not run. The sections on the noise budget,
+headroom, block figures, Gm phase, the output offset, the mismatch table and the 250 kHz range in motion were run on
+commits 471639f to 6f82da6, which hold the output groups split into a unit and a rest of seven fingers; each names its
+commit. The sections on the trim banks, the node capacitance, the terminations, the two sections on the
+crossings, the supply rejection, the buffer recovery and start-up, overload and standby come from earlier commits,
+before the split, and were not run again; their figures describe that design. Every run takes the nominal sample only
+(``--samples 0``) except for the output offset and the mismatch table. The ladder benches simulate the gyrator core as
+extracted from ``build/gds/gyrator_core.gds`` and the other blocks from their schematics. ``gm_char`` and ``gm_hd3``
+run one transconductor from its schematic, and ``gyrator_headroom``, ``noise_budget`` and ``offset_budget`` run with
+``--schematic`` because they name devices by their schematic names.
 
 The crossings are
 
@@ -172,93 +172,90 @@ The output groups' power fell by 7.7 at tt and 7.4 at ss_hot. The bias, the load
 their noise reached the outputs as common-mode current, which the four-times larger terminations had turned into
 voltage. The main range is unchanged at ss_hot.
 
-Headroom and linearity
-----------------------
+Headroom
+--------
 
-``gyrator_headroom`` runs the gyrator core with cmfb, bias and the banks at code 11, with a 100 mV peak tone at a
-fifth of the cutoff (200 kHz in the 1 MHz range, 50 kHz in the 250 kHz range) through the terminations, and prints
-the least VDS - VDSAT of every device of both transconductors and the cmfb over one period, with the device that sets
-it (``worst device`` in its log). It runs on the schematic, once with the range pin at 0 and once at 1. ``gm_hd3``
-drives one transconductor (schematic) with 51 mV peak differential at 200 kHz into vcm.
+``gyrator_headroom`` runs the gyrator core with cmfb, bias and the banks at code 11, with a 100 mV peak tone through
+the terminations, and prints the least VDS - VDSAT of every device of both transconductors and the cmfb over one
+period, with the device that sets it (``worst device`` in its log). It runs on the schematic, whose devices keep their
+names; a unit finger stands for its group, since unit and rest run at the same density and voltages. The tone is at a
+fifth of the cutoff (200 kHz, and 50 kHz in the 250 kHz range) and at 0.8 of it (800 kHz and 200 kHz). These runs were
+made on commit f705f36 (``signoff sim benches/offline.toml gyrator_headroom --schematic`` with ``--at range_pin`` and
+``--at fin``). The rule is 50 mV.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Least margin, 1 MHz range (mV)
+     - 1 MHz range, 200 kHz (mV)
      - Device
-     - Least margin, 250 kHz range (mV)
+     - 1 MHz range, 800 kHz (mV)
      - Device
-     - Gm HD3 (dBc)
+     - 250 kHz range, 50 kHz (mV)
+     - Device
+     - 250 kHz range, 200 kHz (mV)
+     - Device
    * - tt
-     - 98.4
+     - 73.9
+     - Gm2 M5
+     - 72.7
      - Gm1 M5
-     - 98.4
-     - Gm1 M5
-     - -63.4
+     - 69.3
+     - Gm2 M7
+     - 28.4
+     - Gm1 M7
    * - ss_cold
-     - 59.2
+     - 47.9
+     - Gm2 M5
+     - 33.9
+     - Gm1 M7
+     - 27.8
      - Gm2 M6
-     - 66.4
-     - Gm1 M5
-     - -56.8
+     - -14.3
+     - Gm1 M7
    * - ss_hot
-     - 74.2
-     - Gm1 Xt1
-     - 74.0
-     - Gm1 Xt1
-     - -66.1
+     - 60.8
+     - Gm1 Xbn
+     - 21.9
+     - Gm1 Xc4
+     - 64.3
+     - Gm1 Xbn
+     - 11.9
+     - Gm1 M7
    * - ff_cold
-     - 98.9
+     - 77.9
+     - Gm2 M5
+     - 77.4
      - Gm1 M5
-     - 98.9
-     - Gm1 M5
-     - -60.5
-   * - ss_cold_plow
-     - 73.8
+     - 68.4
      - Gm2 M6
-     - 79.2
-     - Gm1 M5
-     - -59.4
-   * - ff_hot_vlow
-     - -125.5
-     - Gm2 Xc4
-     - -125.5
-     - Gm2 Xc5
-     - -66.5
-   * - ff_phigh
-     - 97.4
-     - Gm2 M5
-     - 97.4
-     - Gm2 M5
-     - -62.2
+     - 48.8
+     - Gm1 M7
 
-HD3 holds the -52 dBc budget at every corner, with -56.8 dBc at ss_cold as the worst. Every margin holds the 50 mV
-rule in both ranges at the four CI corners, at ss_cold_plow and at ff_phigh.
+At the crossings, with the tone at a fifth of the cutoff, ss_cold_plow gives 59.0 mV (Gm2 M5) and 41.3 mV (Gm2 M7) in
+the two ranges, ff_phigh 73.2 mV (Gm2 M5) and 69.5 mV (Gm2 M6), and ff_hot_vlow -147.1 mV and -150.0 mV (Gm2 Xc5).
 
-Two cases miss the rule:
+Node A swings twice as much as before the output groups were split, in both ranges, and the unit finger that carries
+the 250 kHz range swings twice as far from its bias as the whole group in the 1 MHz range. The cases below the rule
+are on the pending list (``failures.rst``, section "Load cascode near the cutoff"):
 
-- At ff_hot_vlow the load cascode Xc4/Xc5 of the transconductor is in triode in both ranges. Its least VDS - VDSAT is
-  -125.5 mV, so it is 175.5 mV short of the 50 mV rule. M5 and its cascode share VSG(M5), which is too small for both at
-  ff, 1.62 V and 125 C. Three attempts to mend it are recorded in ``failures.rst`` (section "Load cascode at ff,
-  1.62 V, 125 C"), and the case stays on the pending list. The ladder still filters there (see the two crossing
-  tables below).
-- Near the cutoff the inductor carries a larger swing. A first run of the 250 kHz range used the 200 kHz tone of the
-  main range, at 0.8 of that range's cutoff, and the cascode Xc4 of Gm1 then held only 26.5 mV at ss_hot (62.5 mV at
-  ff_phigh and -185 mV at ff_hot_vlow). The main range with an 800 kHz tone (``--at fin=800k``, ss_hot only) gave
-  26.8 mV on the same device, so both ranges alike lose about half of the margin at ss_hot with a full-scale tone near
-  the cutoff. Wider load cascodes then brought it to 59.9 mV and 60.1 mV, while the same tone at ss_cold leaves
-  the output device M6 of Gm1 36.5 mV (``failures.rst``, section "Load cascode near the cutoff"). That case is on the
-  pending list.
+- The unit output devices M6 and M7 at ss_cold in the 250 kHz range, at both tones, and at ss_cold_plow.
+- Near the cutoff, M7 of Gm1 at ss_cold and the load cascode Xc4 at ss_hot in the 1 MHz range.
+- At a fifth of the cutoff in the 1 MHz range, M5 of Gm2 at ss_cold with 47.9 mV. The narrower load cascodes of
+  attempt 3b raised the VSG of Xc4 and took this room from M5: with Xc4 at 34 um the same run gave 55.1 mV at ss_cold,
+  and 15.2 mV instead of 21.9 mV at ss_hot, 800 kHz (schematic, not kept).
+- At ff_hot_vlow the load cascode is in triode, as before (``failures.rst``, "Load cascode at ff, 1.62 V, 125 C").
 
-The buffer and bias devices are not in ``gyrator_headroom`` and were not checked on this revision.
+THD stays far from its limit in every one of these cases: -59.5 dBc worst in the 1 MHz range (ss_cold) and -57.0 dBc
+in the 250 kHz range (ss_hot), from the CI run of f705f36. ``gm_hd3`` (``make linearity``) was not run on this
+revision. The buffer and bias devices are not in ``gyrator_headroom``.
 
 Block figures
 -------------
 
-``gm_char`` runs one transconductor from its schematic with its outputs held at vcm. Gm and Ro are read at 1 kHz,
-the lag at 1 MHz in the 1 MHz range and at 250 kHz in the 250 kHz range. A positive lag is a phase lag and a negative
-one a lead. The supply current is that of the transconductor alone.
+``gm_char`` drives one transconductor (schematic) differentially into outputs held at vcm and reads Gm at 1 kHz, its
+lag at 1 MHz (250 kHz in the 250 kHz range), Ro and the supply current, with the bias from the kit's bias cell. It was
+run on commit f705f36 at the four corners and the three crossings.
 
 .. list-table::
    :header-rows: 1
@@ -266,115 +263,119 @@ one a lead. The supply current is that of the transconductor alone.
    * - Corner
      - Gm (uS)
      - Gm, 250 kHz range (uS)
+     - Ratio of the ranges
      - Lag at 1 MHz (deg)
      - Lag at 250 kHz, 250 kHz range (deg)
      - Ro (MOhm)
      - Supply current (uA)
    * - tt
-     - 25.14
-     - 6.285
+     - 24.82
+     - 6.206
+     - 3.9998
+     - -1.99
      - -0.47
-     - -0.23
-     - 73.0
-     - 60.2
+     - 45.5
+     - 62.8
    * - ss_cold
-     - 21.90
-     - 5.475
-     - -0.86
-     - -0.32
-     - 55.0
-     - 39.5
+     - 21.95
+     - 5.487
+     - 3.9997
+     - -3.14
+     - -0.71
+     - 32.1
+     - 43.0
    * - ss_hot
-     - 21.52
-     - 5.381
-     - -1.11
-     - -0.41
-     - 42.1
-     - 62.9
+     - 21.48
+     - 5.367
+     - 4.0028
+     - -3.17
+     - -0.21
+     - 20.9
+     - 64.2
    * - ff_cold
-     - 29.68
-     - 7.420
-     - 0.00
-     - -0.09
-     - 71.6
-     - 58.9
+     - 28.64
+     - 7.159
+     - 3.9997
+     - -1.06
+     - -0.26
+     - 48.9
+     - 62.0
    * - ss_cold_plow
-     - 29.98
-     - 7.494
-     - 0.00
-     - -0.08
-     - 47.4
-     - 59.4
+     - 29.73
+     - 7.434
+     - 3.9996
+     - -1.25
+     - -0.22
+     - 26.4
+     - 63.6
    * - ff_hot_vlow
-     - 22.91
-     - 5.729
-     - -0.18
-     - -0.16
-     - 24.9
-     - 71.6
+     - 21.67
+     - 5.424
+     - 3.9946
+     - -1.49
+     - 0.13
+     - 13.9
+     - 71.9
    * - ff_phigh
-     - 21.50
-     - 5.375
-     - -0.99
-     - -0.38
-     - 84.6
-     - 48.7
+     - 20.98
+     - 5.243
+     - 4.0020
+     - -3.02
+     - -0.76
+     - 54.9
+     - 50.8
 
-Gm follows 1/R of the resistor corner, which is what the trim takes out at 27 C. The ratio of the two ranges is 4.000
-at every corner. On the schematic the transconductor leads, because the phase-lead capacitor across Rdeg is sized
-for the extracted core (next section). The phase lead reaches 1.11 degree at ss_hot and 0.99 degree at ff_phigh, which is
-more than the 1 degree budget in size at ss_hot. The ladders run on the extracted core, where the lag is within budget.
+The ratio of the ranges is 4.000 within 0.14% at every corner and crossing, because both of its factors are ratios of
+resistors and fingers. On the schematic the transconductor leads by up to 3.2 degree, because the phase-lead
+capacitor across Rdeg is set on the extracted core (next section), which adds the wiring's lag.
 
 Gm phase on the extracted core
 ------------------------------
 
 ``gm_phase`` holds the four ladder nodes at vcm, drives one pair differentially at 1 MHz and reads the current into
-the other pair, for Gm1 and Gm2 of the gyrator core in turn. It was run on the extracted core and again with
-``--schematic``. The budget is 1 degree of lag at 1 MHz.
+the other pair, for Gm1 and Gm2 of the gyrator core in turn. It was run on the extracted core of commit f705f36 at
+the four corners and the three crossings. The budget is 1 degree at 1 MHz.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Gm, extracted (uS)
-     - Gm1 lag, extracted (deg)
-     - Gm2 lag, extracted (deg)
-     - Gm, schematic (uS)
-     - Gm1 and Gm2 lag, schematic (deg)
+     - Gm (uS)
+     - Gm1 lag (deg)
+     - Gm2 lag (deg)
    * - tt
-     - 25.17
-     - 0.28
-     - 0.29
-     - 25.21
-     - -0.47
+     - 25.03
+     - 0.03
+     - 0.03
    * - ss_cold
-     - 21.93
-     - -0.03
-     - -0.02
-     - 22.00
-     - -0.86
+     - 22.29
+     - -0.92
+     - -0.92
    * - ss_hot
-     - 21.60
-     - -0.22
-     - -0.21
-     - 21.65
-     - -1.11
+     - 21.83
+     - -0.75
+     - -0.74
    * - ff_cold
-     - 29.68
-     - 0.62
-     - 0.63
-     - 29.72
-     - 0.00
+     - 28.74
+     - 0.64
+     - 0.65
+   * - ss_cold_plow
+     - 29.87
+     - 0.41
+     - 0.42
+   * - ff_hot_vlow
+     - 21.78
+     - 0.81
+     - 0.81
+   * - ff_phigh
+     - 21.28
+     - -0.68
+     - -0.68
 
-On the extracted core each Gm stays between a lead of 0.22 degree and a lag of 0.63 degree, inside the budget. The
-wiring adds 0.6 to 0.9 degree of lag against the schematic, and the two Gm of the core agree within 0.02 degree. Gm
-on the extracted core is 0.1 to 0.3% below the schematic.
-
-At the crossings ``gm_phase`` gave, on the extracted core, a lag of 0.62 and 0.63 degree at ss_cold_plow (29.92 uS),
-0.61 and 0.62 degree at ff_hot_vlow (22.95 uS) and a lead of 0.15 and 0.14 degree at ff_phigh (21.59 uS), for Gm1 and
-Gm2. These four runs were made from ``benches/offline.toml``, which holds the crossing corners, on the same cells and
-layout. The schematic lag at the crossings is in the block figures above (``gm_char``, which gives the same lag as
-``gm_phase --schematic`` at the four corners).
+Each Gm stays between a lead of 0.92 degree and a lag of 0.81 degree. The phase-lead capacitor (36.5 by 24 um) was set
+on this extraction to balance that spread against the inductor's loss (-2.13 to +3.23%, ``gyrator_z``) and the main
+range's noise at ss_hot. In the 250 kHz range the lag at 250 kHz is 0.56 degree on average over the 40 samples of
+``mismatch`` below (extracted core).
 
 Floating inductor
 -----------------
@@ -596,52 +597,126 @@ to. No row judges the noise of this range. There is no THD bench for the range, 
 Output offset
 -------------
 
-``supply`` settles the whole filter at the default code with the input at vcm and reads the mean levels from 20 to
-30 us. It was run from ``signoff/filter.toml`` at tt with five mismatch samples (``--samples 5``), on the extracted
-core. Offsets are taken against vcm.
+With the input at vcm, n1 and n2 sit at vcm as long as the two transconductors are balanced. A mismatch leaves a DC
+current at a transconductor's outputs, which the terminations turn into a voltage at n2, and the buffer adds its own
+offset at out. Offsets are taken against vcm. The ``offset`` bench reads them from the operating point at the default
+code, which gives the same values as the mean of a 10 us window of a settled transient (``supply``) to 0.1 uV.
+
+``make offset`` runs ``offset`` with 20 seeded mismatch samples at tt, ss_cold and ss_hot in both ranges on the
+extracted core, and ``tools/offset_stats.py`` gives mean, sigma about the mean and 3 sigma. Sample k has seed k at
+every corner, so the drift from ss_cold to ss_hot compares the same parts. It was run on commit f705f36.
 
 .. list-table::
    :header-rows: 1
 
-   * - Sample
-     - out (mV)
-     - n1 (mV)
-     - n2 (mV)
-     - Supply current (uA)
-   * - nominal
-     - -0.49
-     - 0.01
-     - 0.01
-     - 318.1
-   * - 1
-     - 4.39
-     - 1.50
-     - 3.25
-     - 319.7
-   * - 2
-     - 1.39
-     - 1.76
-     - 0.50
-     - 325.5
-   * - 3
-     - 1.31
-     - -0.15
-     - -1.37
-     - 326.2
-   * - 4
-     - 0.61
-     - -5.65
-     - 1.09
-     - 309.6
-   * - 5
-     - -3.73
-     - -2.55
-     - -3.32
-     - 312.4
+   * - Corner
+     - Range
+     - out mean (mV)
+     - out sigma (mV)
+     - out 3 sigma (mV)
+     - out least to greatest (mV)
+     - n2 sigma (mV)
+   * - tt
+     - 1 MHz
+     - -0.86
+     - 3.35
+     - 10.05
+     - -6.26 to 4.76
+     - 2.80
+   * - ss_cold
+     - 1 MHz
+     - -0.43
+     - 3.33
+     - 9.98
+     - -6.10 to 5.05
+     - 2.71
+   * - ss_hot
+     - 1 MHz
+     - -1.26
+     - 3.56
+     - 10.69
+     - -6.90 to 4.77
+     - 2.97
+   * - tt
+     - 250 kHz
+     - 1.19
+     - 4.04
+     - 12.12
+     - -5.63 to 8.93
+     - 4.54
+   * - ss_cold
+     - 250 kHz
+     - 1.67
+     - 4.13
+     - 12.40
+     - -5.14 to 8.97
+     - 4.50
+   * - ss_hot
+     - 250 kHz
+     - 0.87
+     - 4.35
+     - 13.05
+     - -6.48 to 8.57
+     - 4.79
 
-The output offset spans -3.73 to +4.39 mV over the five samples, with a mean of 0.79 mV and a sigma of 2.92 mV. In
-the largest sample n2 reads 3.25 of the 4.39 mV, so most of that offset arises ahead of the buffer. No row judges the
-offset.
+From ss_cold to ss_hot (-40 to 125 C) a part's out moves by -0.82 mV on average, with a sigma of 0.62 mV and at most
+2.36 mV, in the 1 MHz range, and by -0.80 mV with a sigma of 0.47 mV and at most 1.64 mV in the 250 kHz range.
+
+``offset_budget`` finds what sets the sigma. It settles the schematic ladder at the default code and takes the DC
+gain to out from a source in series with every MOSFET gate, which stands for a threshold shift, and from every
+``res_high_po`` section, for a shift of its value, each sized to one sigma of the kit's own mismatch coefficients in
+the continuous models that signoff's header includes. A rest of seven fingers, written with m = 7, counts as seven
+draws. The contributions add root-sum-square within each group. Contributions at tt, schematic, commit 6f82da6
+(``make offset_budget``), in mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - 1 MHz range
+     - 250 kHz range
+   * - Gm1 PMOS outputs
+     - 2.67
+     - 3.69
+   * - Gm2 PMOS outputs
+     - 2.40
+     - 3.30
+   * - buffer
+     - 1.74
+     - 1.74
+   * - Gm1 loads
+     - 0.98
+     - 0.97
+   * - Gm1 NMOS outputs
+     - 0.82
+     - 0.92
+   * - Gm2 NMOS outputs
+     - 0.74
+     - 0.82
+   * - Gm1 input pair
+     - 0.72
+     - 0.72
+   * - bias
+     - 0.22
+     - 0.11
+   * - total at out
+     - 4.32
+     - 5.52
+   * - total at n2
+     - 3.95
+     - 5.24
+
+The threshold mismatch of the PMOS output devices M6 to M9 (pfet_01v8_lvt, 10.89 mV um) sets 69% of the variance in
+the 1 MHz range and 80% in the 250 kHz range, and their source resistors add little. The buffer's offset comes next in
+the 1 MHz range. The budget reads 29% (1 MHz) and 37% (250 kHz) above the sampled sigma at tt, and read 24% and 27%
+above it before the change.
+
+Before the output groups were split (commit 560ea6c, same bench and 20 samples) the sigma of out was 3.39, 3.42 and
+3.57 mV at tt, ss_cold and ss_hot in the 1 MHz range and 11.41, 11.33 and 11.64 mV in the 250 kHz range, and the
+budget read 4.19 and 14.52 mV. The range now keeps one of eight fingers with twice its gate swing, so its offset from
+the output groups is 4/sqrt(8), about 1.4 times the main range's, as finding 30 of the design review has it. The
+1 MHz range is unchanged at about 3.4 mV against the 3 mV aimed at. Halving the output devices' threshold sigma would
+need four times their gate area, with four times their capacitance on xa, ra and A, and stays pending.
 
 Terminations at DC
 ------------------
@@ -701,9 +776,10 @@ Mismatch of the block parameters
 
 ``mismatch`` (``benches/offline.toml``) measures at 27 C and 1.80 V, in both ranges, the figures of each part that
 move the cutoff: Gm1 and Gm2 with their lag at the tone, from the core bench of ``benches/blocks.py`` (extracted
-core), and Rs and RL at DC. It was run on commit 1fab13f at tt with 100 seeded mismatch samples
-(``signoff sim benches/offline.toml mismatch --corner tt --samples 100``). ``model/population.py`` takes its sigmas
-from this table.
+core), and Rs and RL at DC. It was run on commit f705f36 at tt with 40 seeded mismatch samples
+(``signoff sim benches/offline.toml mismatch --corner tt --samples 40``). ``model/population.py`` takes its sigmas
+from this table, and ``model_trim`` with them keeps the trimmed population within -1.46 to +1.39% at tt, ss_cold and
+ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -714,38 +790,38 @@ from this table.
      - 250 kHz range: mean
      - Sigma
    * - Common Gm, sqrt(Gm1 Gm2) (uS)
-     - 25.00
-     - 0.329 (1.32%)
-     - 6.237
-     - 0.0798 (1.28%)
+     - 25.01
+     - 0.303 (1.21%)
+     - 6.185
+     - 0.0759 (1.23%)
    * - Gm1 / Gm2
-     - 1.0016
-     - 0.0088
-     - 1.0012
-     - 0.0103
+     - 0.9992
+     - 0.0082
+     - 0.9992
+     - 0.0085
    * - Lag of Gm1 at the tone (degree)
-     - 0.240
-     - 0.061
-     - -0.104
-     - 0.015
+     - 0.037
+     - 0.085
+     - 0.562
+     - 0.023
    * - Lag of Gm2 at the tone (degree)
-     - 0.254
-     - 0.060
-     - -0.092
-     - 0.015
+     - 0.040
+     - 0.084
+     - 0.564
+     - 0.026
    * - Rs (kOhm)
-     - 40.03
-     - 0.061 (0.15%)
+     - 40.04
+     - 0.053 (0.13%)
      - 160.0
-     - 0.114 (0.07%)
+     - 0.092 (0.06%)
    * - RL (kOhm)
-     - 40.03
-     - 0.059 (0.15%)
+     - 40.04
+     - 0.053 (0.13%)
      - 160.0
-     - 0.114 (0.07%)
+     - 0.109 (0.07%)
 
-Before the bias core was enlarged (``failures.rst``, "Trim over the model's population") the same run gave a common
-Gm sigma of 3.43% and 1.60% between Gm1 and Gm2.
+Before the output groups were split, 100 samples on commit 1fab13f gave a common Gm sigma of 1.32% and 1.28% and a
+Gm1 / Gm2 sigma of 0.0088 and 0.0103 in the two ranges. The unit finger did not widen the spread of Gm in the range.
 
 Supply rejection
 ----------------
@@ -829,6 +905,26 @@ again on them; ``make datasheet`` runs the kick on the present cells. The buffer
 
 From 0 V out first falls by about 0.73 V and then overshoots its final value by 134 to 181 mV. ss_hot was not run
 here; ``make datasheet`` runs all four CI corners.
+
+250 kHz range in motion
+-----------------------
+
+These runs were made on commit f705f36 (extracted core).
+
+- ``ladder_range_switch`` settles the filter in one range with the input 0.2 V above vcm, moves the range pin with a
+  10 ns edge and reads when out stays within 1 mV of the other range's operating point. Out settles 1.0 to 2.1 us
+  after the pin selects the 1 MHz range and 4.0 to 8.9 us after it selects the 250 kHz range, at the four CI corners
+  (worst ff_cold). cmc moves by about 0.2 V between the ranges, because CN and CP are not split, and the cmr
+  follower carries cmr along with it.
+- ``ladder_overload_250k`` holds in at vdd or vss for 120 us in the range. Out is back within 1 mV after 15.6 to
+  35.6 us (worst ss_hot from vdd), against 8.8 to 43.2 us before the output groups were split.
+- ``ladder_powerup`` with ``--at range_pin=1 --at window=60u`` gives 8.8 to 16.0 us after the supply ramp, 10.3 to
+  22.5 us after enable and 7.8 to 29.5 us after the trim load. The range's upward common-mode current from the output
+  stage is an eighth of the main range's, so the tail of the trim load is slow at ss_cold. The rows of 10 us hold the
+  1 MHz range only. The previous output stage did not settle within 30 us in the range at tt and ss_cold (schematic,
+  commit ca4e8c8).
+- ``supply`` draws 286.6 uA at tt in the range, against 330.3 uA in the 1 MHz range, since seven of eight output
+  fingers are off.
 
 Start-up, overload and standby
 ------------------------------
