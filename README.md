@@ -107,15 +107,17 @@ in the 1 MHz range. The model rows come from `model/` on block parameters measur
 cores.
 
 Figures that no row judges, from `signoff sim` runs recorded in `doc/offline_runs.rst` (extracted core, unless the row says
-schematic):
+schematic; the supply rejection and buffer rows come from before the output groups were split):
 
 | Figure | 1 MHz range | 250 kHz range |
 |---|---|---|
-| Output offset (out less vcm), tt, nominal and five mismatch samples | -0.49 mV; -3.73 to +4.39 mV (sigma 2.92 mV) | not run |
+| Output offset (out less vcm), sigma and 3 sigma over 20 mismatch samples at tt, ss_cold and ss_hot (`make offset`) | 3.33 to 3.56 mV; 10.7 mV | 4.04 to 4.35 mV; 13.1 mV |
+| Largest offset change of one part from ss_cold to ss_hot (20 parts) | 2.36 mV | 1.64 mV |
 | Gain from vdd to out at 1 MHz (four CI corners and ff_hot_vlow) | -42.3 to -39.9 dB, within 0.62 dB of n2 at 1 and 2 MHz | not run |
 | Buffer recovery to 1 mV after a 2 pF sampling capacitor reset to 0 V (tt, ss_cold, ff_cold; schematic) | 66, 82 and 63 ns (`buffer_kick`) | same buffer |
-| Out within 1 mV after in is held at vdd or vss for 20 us (four CI corners) | 2.3 to 7.1 us (CI rows) | 8.8 to 43.2 us (`ladder_overload_250k`) |
-| Supply current with enable low at ff and 125 C, 1.62 and 1.98 V | 690 and 727 nA | same |
+| Out within 1 mV after in is held at vdd or vss for 20 us (four CI corners) | 2.5 to 9.2 us (CI rows) | 15.6 to 35.6 us (`ladder_overload_250k`) |
+| Out within 1 mV after the range pin selects this range while running (four CI corners) | 1.0 to 2.1 us | 4.0 to 8.9 us (`ladder_range_switch`) |
+| Supply current with enable low at ff and 125 C, 1.62 and 1.98 V | 939 and 983 nA | same |
 
 The noise of the 250 kHz range (72.6 uV at tt at code 12, 89.5 uV at ss_hot at code 2) is close to the main range's,
 because the range keeps an eighth of each output group. Before that change it read 163.1 and 197.6 uV, since the
@@ -172,13 +174,16 @@ make ac      # main job: typical-corner AC of the ladder, with its plot in doc/l
 make test    # the tests: pytest on our own measurement code, then signoff run on each configuration in signoff/
 ```
 
-After `make test`, `make datasheet` runs the step response and the supply rejection and writes the curves and tables
-of `doc/datasheet.md` from that sign-off run.
+After `make test` and `make offset`, `make datasheet` runs the offline benches of the datasheet and writes its curves
+and tables from that sign-off run.
 
 Both build a Python virtual environment in `.venv` with the packages of `requirements.txt`, and both build the
 core's layout. Runs outside CI, whose results are recorded in `doc/offline_runs.rst`, are `make headroom` (least
 VDS - VDSAT in the gyrator core and cmfb, both ranges), `make linearity` (HD3 of one transconductor) and
-`make crossings` (the block and ladder benches at the three crossings of `benches/offline.toml`).
+`make crossings` (the block and ladder benches at the three crossings of `benches/offline.toml`), `make offset`
+(out less vcm over 20 mismatch samples at tt, ss_cold and ss_hot in both ranges) and `make offset_budget` (the
+offset's sensitivity to each device group). `noise_budget` and `noise_budget_250k` in `benches/offline.toml` give the
+output noise by device group.
 
 ## Tools
 
