@@ -52,7 +52,7 @@ every bias current is off and out is at high impedance.
 ## Results
 
 Figures from `signoff run signoff/filter.toml` and `signoff run signoff/gyrator_core.toml`, the runs that CI makes,
-on commit f705f36, run by `.ci/run` on a clean clone. The ladder rows simulate the gyrator core extracted from its layout (capacitance only) with the
+on commit ab0e39c, run by `.ci/run` on a clean clone. The ladder rows simulate the gyrator core extracted from its layout (capacitance only) with the
 other blocks from their schematics; signoff labels such rows "met on the schematic" because those blocks are not
 drawn. Each row is the worst over the corners tt, ss_cold, ss_hot and ff_cold, or over five mismatch samples at tt
 where the row says so. The rows of the trim population take tt, ss_cold and ff_cold at 27 C and 1.80 V, as the trim
@@ -77,8 +77,8 @@ procedure does.
 | Shape against Butterworth, 10 kHz to 2 MHz | at most 1 dB | 0.18 dB | tt |
 | 6 MHz rejection from a supply ramp | at least 30 dB | 40.8 dB | ff_cold |
 | Model cutoff against the extracted core, codes 0, 11 and 31 (model) | within 3% | -2.10% to +1.86% | ff_cold |
-| Cutoff after the trim procedure, 1,000 model parts at 27 C (model) | within 3% | -1.46% to +1.46% | ss_cold |
-| Cutoff before trim, 1,000 model parts at 27 C (model, reported) | none | -23.6% to +37.4% | ss_cold, ff_cold |
+| Cutoff after the trim procedure, 1,000 model parts at 27 C (model) | within 3% | -1.46% to +1.39% | ss_cold |
+| Cutoff before trim, 1,000 model parts at 27 C (model, reported) | none | -23.2% to +37.1% | ss_cold, ff_cold |
 | 250 kHz range: cutoff after trim, error from 250 kHz | within 12% | -3.58% | ss_hot |
 | 250 kHz range: peaking after trim | at most 0.5 dB | 0.046 dB | ss_hot |
 | 250 kHz range: shape against Butterworth, 2.5 kHz to 500 kHz | at most 1 dB | 0.67 dB | tt |
@@ -103,17 +103,17 @@ the core's layout). The rows marked "own row" are ours, in `signoff/filter.toml`
 standby and offset behaviour. `signoff/pending` lists the design's own open cases, which no row of the specification
 judges: the headroom rule near the cutoff and at one crossing, the core's area budget and the offset sigma aimed at
 in the 1 MHz range. The model rows come from `model/` on block parameters measured at each corner (`model_check`,
-`model_trim`), and `doc/datasheet.md` sets out the figures with their sources. `.ci/run` took 9.2 minutes on eight
-cores.
+`model_trim`), and `doc/datasheet.md` sets out the figures with their sources. `.ci/run` took 10.3 minutes on eight
+cores, two of which were busy with runs outside CI for part of it (9.2 minutes on f705f36 with the cores free).
 
 Figures that no row judges, from `signoff sim` runs recorded in `doc/offline_runs.rst` (extracted core, unless the row says
-schematic; the supply rejection and buffer rows come from before the output groups were split):
+schematic):
 
 | Figure | 1 MHz range | 250 kHz range |
 |---|---|---|
 | Output offset (out less vcm), sigma and 3 sigma over 20 mismatch samples at tt, ss_cold and ss_hot (`make offset`) | 3.33 to 3.56 mV; 10.7 mV | 4.04 to 4.35 mV; 13.1 mV |
 | Largest offset change of one part from ss_cold to ss_hot (20 parts) | 2.36 mV | 1.64 mV |
-| Gain from vdd to out at 1 MHz (four CI corners and ff_hot_vlow) | -42.3 to -39.9 dB, within 0.62 dB of n2 at 1 and 2 MHz | not run |
+| Gain from vdd to out at 1 MHz (four CI corners) | -51.8 to -44.7 dB, within 1.3 dB of n2 at 1 and 2 MHz | not run |
 | Buffer recovery to 1 mV after a 2 pF sampling capacitor reset to 0 V (tt, ss_cold, ff_cold; schematic) | 66, 82 and 63 ns (`buffer_kick`) | same buffer |
 | Out within 1 mV after in is held at vdd or vss for 20 us (four CI corners) | 2.5 to 9.2 us (CI rows) | 15.6 to 35.6 us (`ladder_overload_250k`) |
 | Out within 1 mV after the range pin selects this range while running (four CI corners) | 1.0 to 2.1 us | 4.0 to 8.9 us (`ladder_range_switch`) |
