@@ -161,6 +161,13 @@ Benches
 - In ``block_hd3`` the first saved transient point fell one step after the start of the analysis window, so the
   window came out one sample short. The saved waveform now starts half a period earlier.
 
+- ``offset_budget`` checks its linear gains by stepping the three largest contributors by one sigma in DC operating
+  points. On the cells with the 36.5 um phase-lead capacitor and the 8 um rest-gate switches these operating points
+  did not finish within the runner's 20 minute limit at tt with CI running beside it, and a second run of the 250 kHz
+  range on a lightly loaded machine was stopped after 14 minutes in the same step. The budget itself had been printed
+  (4.32 mV at out in the 1 MHz range, as on the earlier cells). The cause was not found. ``make offset_budget``
+  fails until it is, and the case is on the pending list.
+
 Gm R over temperature
 ---------------------
 

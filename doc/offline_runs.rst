@@ -666,8 +666,11 @@ From ss_cold to ss_hot (-40 to 125 C) a part's out moves by -0.82 mV on average,
 gain to out from a source in series with every MOSFET gate, which stands for a threshold shift, and from every
 ``res_high_po`` section, for a shift of its value, each sized to one sigma of the kit's own mismatch coefficients in
 the continuous models that signoff's header includes. A rest of seven fingers, written with m = 7, counts as seven
-draws. The contributions add root-sum-square within each group. Contributions at tt, schematic, commit 6f82da6
-(``make offset_budget``), in mV:
+draws. The contributions add root-sum-square within each group. Contributions at tt, schematic, in mV, from
+``offset_budget`` and ``offset_budget_250k`` on the cells of commit 4e7be35, whose phase-lead capacitor (33 by 24 um)
+and rest-gate switches (4 um) were later enlarged, with the bench of commit b5a26dc. On the final cells the bench
+printed the same 1 MHz figures, but its check of the three largest gains in DC operating points did not finish within
+its 20 minute limit, so that run gives no figure (``failures.rst``, section "Benches").
 
 .. list-table::
    :header-rows: 1
