@@ -319,6 +319,8 @@ case, and what it showed on the schematic is in ``doc/failures.rst`` and in the 
    * - 43
      - A narrower Xc4 gains less for the doubled swing at A than M4 loses.
      - low
-     - Not taken: on the schematic Xc4 at 24 um rose from 11.3 to 18.1 mV at ss_hot, 800 kHz, and a wider one fell to
-       3.6 mV, and M4 was never the device with the least margin. Recorded in doc/failures.rst.
+     - Confirmed in part. Xc4 at 24 um rose from 11.3 to 18.1 mV at ss_hot, 800 kHz, and a wider one fell to 3.6 mV,
+       but the full record then showed M5 of Gm2 at 47.9 mV at ss_cold, 200 kHz, against 55.1 mV with 34 um
+       (schematic). The 24 um cascodes were kept, since the extracted core and its phase-lead capacitor had been set
+       with them, and the case is pending. Recorded in doc/failures.rst.
      - ``gyrator_headroom``
