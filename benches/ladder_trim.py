@@ -42,11 +42,15 @@ def response(code, name, range_pin=0):
     return runner.table(f"{name}.txt", 1)
 
 
-def range_argument(description):
+def range_parser(description):
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--range", type=int, choices=sorted(trim.RANGES), default=0, dest="range_pin",
                         help="level of the range pin: 0 for the 1.00 MHz range, 1 for 250 kHz")
-    return parser.parse_args().range_pin
+    return parser
+
+
+def range_argument(description):
+    return range_parser(description).parse_args().range_pin
 
 
 def main():

@@ -1,5 +1,4 @@
 """The model against the transistor ladder at the corner, on the block parameters measured there."""
-import argparse
 import pathlib
 import sys
 
@@ -56,9 +55,7 @@ def distortion_figures(nominal, code, range_pin=0):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--range", type=int, choices=sorted(trim.RANGES), default=0, dest="range_pin",
-                        help="level of the range pin: 0 for the 1.00 MHz range, 1 for 250 kHz")
+    parser = ladder_trim.range_parser(__doc__)
     parser.add_argument("--cutoffs", action="store_true",
                         help="the cutoffs alone, without the noise and HD3 comparisons")
     arguments = parser.parse_args()

@@ -1,4 +1,4 @@
-idle supply current and output offsets at the default code
+idle supply current at the default code, and with enable low
 .include benches/ladder.inc
 .include cells/ladder_filter.spice
 .include cells/gyrator_core.spice
@@ -13,15 +13,8 @@ Vin src 0 dc {vcm}
 set num_threads=1
 tran 10n 30u 0 20n
 meas tran idd avg i(Vdd) from=20u to=30u
-meas tran vcm_level avg v(vcm) from=20u to=30u
-meas tran n1_level avg v(xdut.n1) from=20u to=30u
-meas tran n2_level avg v(xdut.n2) from=20u to=30u
-meas tran out_level avg v(out) from=20u to=30u
 let idd_ua = -idd*1e6
-let n1_offset_mv = (n1_level - vcm_level)*1e3
-let n2_offset_mv = (n2_level - vcm_level)*1e3
-let out_offset_mv = (out_level - vcm_level)*1e3
-print idd_ua n1_offset_mv n2_offset_mv out_offset_mv
+print idd_ua
 
 * STANDBY, ENABLE LOW
 alterparam enable_pin=0
