@@ -4,7 +4,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all ac test pytest signoff tables cells gds layout_png headroom linearity crossings datasheet clean
+.PHONY: all ac test pytest signoff tables cells gds layout_png headroom linearity crossings rest datasheet clean
 
 all: ac
 
@@ -59,6 +59,11 @@ crossings: $(VENV)/done cells gds
 	  signoff sim benches/offline.toml gyrator_headroom --corner $$corner --schematic --at range_pin=0,1 || exit 1; \
 	  for bench in gm_char ladder_trim ladder_trim_250k ladder_thd ladder_noise ladder_noise_250k; do \
 	    signoff sim benches/offline.toml $$bench --corner $$corner --samples 0 || exit 1; done; done
+
+# cmr at rest at every crossing of the supply and temperature ranges with tt, ss and ff, in both ranges
+rest: $(VENV)/done cells gds
+	signoff sim signoff/filter.toml ladder_rest --corner tt,ss_cold,ff_cold --at temp=-40,125 --at vdd=1.62,1.98 \
+	  --at range_pin=0,1 -j 6 --out build/rest
 
 # DATASHEET
 # After make test: the curves and tables of doc/datasheet.md from that run of signoff/filter.toml, with the step

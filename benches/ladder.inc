@@ -16,6 +16,7 @@
 .param range_after={range_pin}   $ the range pin moves to this level at range_switch, with a 10 ns edge
 .param range_switch=1
 .param enable_at_start=1
+.param vcm_ohm=100      $ source resistance of the vcm reference
 
 Xdut in out vcm trim4 trim3 trim2 trim1 trim0 range enable vdd 0 ladder_filter
 Cload out 0 2p
@@ -23,7 +24,7 @@ Rsource src in 400
 
 * REFERENCE, TRIM AND RANGE PINS
 Vcm vcm_drive 0 {vcm}
-Rvcm vcm_drive vcm 100
+Rvcm vcm_drive vcm {vcm_ohm}
 Vtrim4 trim4_drive 0 dc {vdd*b4} pwl(0 {vdd*b4*pins_at_start} {trim_edge} {vdd*b4}) td={trim_delay}
 Vtrim3 trim3_drive 0 dc {vdd*b3} pwl(0 {vdd*b3*pins_at_start} {trim_edge} {vdd*b3}) td={trim_delay}
 Vtrim2 trim2_drive 0 dc {vdd*b2} pwl(0 {vdd*b2*pins_at_start} {trim_edge} {vdd*b2}) td={trim_delay}

@@ -14,13 +14,13 @@ def sweep(tone, points_per_decade=50):
     return f"dec {points_per_decade} {tone / 1e3:g} {tone * 10:g}"
 
 
-def trimmed_code(range_pin=0):
+def trimmed_code(range_pin=0, vcm_ohm=100):
     tone, reference = trim.RANGES[range_pin]
 
     def tone_gain(code):
         name = f"trim_range{range_pin}_code{code}"
         runner.run(name, runner.ac_deck(f"lin 1 {tone:g} {tone:g}", f"{name}.txt"), code,
-                   runner.TRIM_TEMP, runner.TRIM_VDD, range_pin)
+                   runner.TRIM_TEMP, runner.TRIM_VDD, range_pin, vcm_ohm)
         _, gain = runner.table(f"{name}.txt", 1)
         return float(gain[0])
 
@@ -36,9 +36,9 @@ def at_trimmed_code(name, body, columns, range_pin=0):
     return runner.table(f"{name}.txt", columns)
 
 
-def response(code, name, range_pin=0):
+def response(code, name, range_pin=0, vcm_ohm=100):
     tone, _ = trim.RANGES[range_pin]
-    runner.run(name, runner.ac_deck(sweep(tone), f"{name}.txt"), code, range_pin=range_pin)
+    runner.run(name, runner.ac_deck(sweep(tone), f"{name}.txt"), code, range_pin=range_pin, vcm_ohm=vcm_ohm)
     return runner.table(f"{name}.txt", 1)
 
 

@@ -50,18 +50,18 @@ def cells():
     return text
 
 
-def stimulus(code, range_pin=0):
+def stimulus(code, range_pin=0, vcm_ohm=100):
     text = STIMULUS.read_text()
-    for name, value in (("code", int(code)), ("range_pin", int(range_pin))):
+    for name, value in (("code", int(code)), ("range_pin", int(range_pin)), ("vcm_ohm", int(vcm_ohm))):
         text, count = re.subn(rf"^\.param {name}=\d+", f".param {name}={value}", text, flags=re.M)
         if count != 1:
             raise SimulationError(f"the stimulus has no .param {name} line")
     return text
 
 
-def run(name, body, code, temp=None, vdd=None, range_pin=0):
+def run(name, body, code, temp=None, vdd=None, range_pin=0, vcm_ohm=100):
     """Writes and runs one ladder deck in the run folder and returns its log."""
-    return _simulate(name, [header(temp, vdd), cells(), stimulus(code, range_pin), body])
+    return _simulate(name, [header(temp, vdd), cells(), stimulus(code, range_pin, vcm_ohm), body])
 
 
 def run_block(name, body, temp=None, vdd=None):

@@ -116,8 +116,10 @@ Xfollow_tailb follow_s ibias follow_t vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.1
 Xfollow_switch follow_t hold vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ below the tail, so hold needs only about 0.6 V
 Xfollow1 follow_d1 cmc follow_s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xfollow2 cmr cmr follow_s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xfollow_p1 follow_d1 follow_d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.25 l=2 ad=1.23 as=1.23 pd=9.08 ps=9.08
-Xfollow_p2 cmr follow_d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.25 l=2 ad=1.23 as=1.23 pd=9.08 ps=9.08
+* The mirror is standard VT, because an lvt one passes up to 9 nA into cmr at 125 C while the
+* follower is off. Its diode then has no VSD, while Xfollow_p2 keeps the full VSD to cmr.
+Xfollow_p1 follow_d1 follow_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.25 l=2 ad=1.23 as=1.23 pd=9.08 ps=9.08   $ VSG 1.27 V at ss_cold, still 0.13 V of VDS for Xfollow1
+Xfollow_p2 cmr follow_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.25 l=2 ad=1.23 as=1.23 pd=9.08 ps=9.08
 
 * PRECHARGE
 * Until the bias reports bias_on, cp, cn and the sense node mid are held at vcm

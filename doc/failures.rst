@@ -531,3 +531,63 @@ those of the CI run of ``signoff run signoff/filter.toml``.
   points of the sweep and true gmin stepping takes over, so the sweep took 47 minutes there (under 30 minutes at
   the other corners). The bench now has 90 minutes in ``benches/offline.toml``. It runs outside CI.
 
+
+cmr follower leaking at 125 C
+-----------------------------
+
+The mirror of the cmr follower (Xfollow_p1, Xfollow_p2) was pfet_01v8_lvt. With the follower off, its diode sits
+within a few mV of vdd with almost no VSD, so it carries next to nothing, while Xfollow_p2 keeps the full VSD to cmr
+and passes its whole off current. At 125 C that reached several nA. cmr's only DC path to cmc is the 4 MOhm string,
+so cmr sat 7 to 11 mV from cmc, at the edge of the detector's window. Where the detector trips, it charges hold,
+the follower pulls cmr back, hold decays, and the leakage pushes cmr away again. The loop is a relaxation
+oscillator with a period of one to two microseconds. Its operating point exists, so the AC, noise and trim benches,
+which linearise about it, showed nothing. The sign-off corners hold 125 C only at ss and 1.62 V, where cmr stayed
+inside the window.
+
+``ladder_rest`` (code 11, in and vcm at 0.9 V, vcm through 100 Ohm, 100 us of transient from the operating point,
+extracted core) on the cell of commit 08d2169 read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner at 125 C
+     - cmr - cmc at the operating point (mV)
+     - hold at the operating point (V)
+     - out peak to peak, 20 to 100 us (uV)
+   * - tt, 1.62 V
+     - 7.6
+     - 0.19
+     - 0
+   * - tt, 1.98 V
+     - 9.1
+     - 0.53
+     - 157.4
+   * - ff, 1.62 V, R and C low
+     - 10.7
+     - 0.41
+     - 276.3
+   * - ff, 1.98 V, R and C low
+     - 9.7
+     - 0.53
+     - 208.3
+   * - ss, 1.98 V, R and C high
+     - 8.4
+     - 0.53
+     - 73.2
+
+With hold at 0.4 to 0.5 V the follower is partly on at the operating point, so its noise reaches cmr past the 10 kHz
+low-pass and, through Gm2's common-mode current, n2. ``ladder_noise`` at ss, 1.98 V, 125 C gave 161.1 uV on
+that cell. At ff, 1.62 V, 125 C with R and C low and vcm through 1 kOhm, ``ladder_tones`` (trimmed to code 26)
+read the cutoff from tones at -12.11%, while AC about the operating point gave -9.47%.
+
+The mirror is now standard VT, at the same size. Over tt, ss and ff,
+1.62 and 1.98 V, -40 and 125 C and both ranges (24 runs of ``ladder_rest``, ``make rest``), cmr rests within
+0.19 mV of cmc, hold stays below 4 mV, and out does not move. At ff, 1.62 V, 125 C the tones give -11.23% against
+-11.01% from AC, and the noise at ss, 1.98 V, 125 C is 88.9 uV (89.9 uV in the 250 kHz range). The standard-VT
+diode needs 1.27 V of VSG at ss_cold, which leaves Xfollow1 0.126 V of VDS at the least while the follower drives cmr
+up after an overload from vss (node voltages of a ``ladder_overload`` transient at ss_cold with added saves, a
+scratch deck that is not kept), against about 65 mV of VDSAT from the gm/ID table. The power-up and overload rows
+still hold at the four corners, and the recovery from vss at ss_hot fell from 9.16 to 6.46 us, since the lvt
+leakage had held cmr off cmc there too.
+
+The rows ``rest_ripple``, ``rest_gap`` and ``fc_trimmed_fast_hot`` in ``signoff/filter.toml`` hold these cases.

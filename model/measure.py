@@ -16,17 +16,31 @@ def _checked(x, y):
     return x, y
 
 
+def _first_fall(freq, gain_db, level):
+    """Frequency where the gain first falls below level, interpolated in log frequency."""
+    below = np.nonzero(gain_db < level)[0]
+    if below.size == 0 or below[0] == 0:
+        raise ValueError(f"the response does not fall below {level:.3f} dB after its first point")
+    k = below[0]
+    share = (gain_db[k - 1] - level) / (gain_db[k - 1] - gain_db[k])
+    return float(np.exp(np.log(freq[k - 1]) + share * np.log(freq[k] / freq[k - 1])))
+
+
 def cutoff(freq, gain_db, drop_db=CUTOFF_DROP_DB):
     """Frequency where the gain first falls drop_db below its value at the first point."""
     freq, gain_db = _checked(freq, gain_db)
-    level = gain_db[0] - drop_db
-    below = np.nonzero(gain_db < level)[0]
-    if below.size == 0:
-        raise ValueError("the response never falls 3.01 dB below its first point")
-    k = below[0]
-    # interpolate in log frequency between the last point above and the first below
-    share = (gain_db[k - 1] - level) / (gain_db[k - 1] - gain_db[k])
-    return float(np.exp(np.log(freq[k - 1]) + share * np.log(freq[k] / freq[k - 1])))
+    return _first_fall(freq, gain_db, gain_db[0] - drop_db)
+
+
+def tone_cutoff(freq, gain_db, drop_db=CUTOFF_DROP_DB):
+    """Cutoff from tones around it, each gain relative to a tone far down in the passband.
+
+    The first tone must lie above the cutoff level and the last below it, so the crossing falls between two tones.
+    """
+    freq, gain_db = _checked(freq, gain_db)
+    if not gain_db[0] >= -drop_db > gain_db[-1]:
+        raise ValueError("the tones do not bracket the cutoff")
+    return _first_fall(freq, gain_db, -drop_db)
 
 
 def peaking(freq, gain_db):

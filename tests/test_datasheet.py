@@ -283,6 +283,16 @@ def test_electrical_table_gives_a_lone_tt_figure_as_typical_only(tmp_path):
     assert rows == ["| Supply current |  | 318.1 |  | dB | at most 400 | extracted core |"]
 
 
+def test_electrical_table_keeps_tt_at_another_temperature_out_of_typical(tmp_path):
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    spec_run(tmp_path / "spec", [("peaking", "tt range_pin=0.0 temp=125.0 vdd=1.98", 0.04),
+                                 ("peaking", "ff_cold temp=125.0 vdd=1.62", 0.02), ("peaking", "tt", 0.01),
+                                 ("buffer_pm", "tt vdd=1.62", 60.0), ("buffer_pm", "ff_cold", 62.4)])
+    rows = datasheet.electrical_table(tmp_path / "spec", tmp_path / "limits.toml").splitlines()[2:]
+    assert rows[0] == "| Peaking | 0.01 | 0.01 | 0.04 | dB | at most 0.5 | extracted core |"
+    assert rows[1] == "| Margin | 60 |  | 62.4 | dB | at least 55 | schematic |"
+
+
 def write_range_log(folder, corner, text):
     write_log(folder, "ladder_dc", corner, text, "post.log")
 

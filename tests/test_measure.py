@@ -36,6 +36,37 @@ def test_cutoff_refuses_bad_data(freq, gain):
         measure.cutoff(freq, gain)
 
 
+# CUTOFF FROM TONES
+
+def test_tone_cutoff_of_butterworth():
+    tones = 0.88e6 * np.array([0.92, 0.96, 1.00, 1.04])
+    gain = measure.butterworth_db(tones, 0.9e6)
+    assert measure.tone_cutoff(tones, gain) == pytest.approx(0.9e6, rel=2e-3)
+
+
+@pytest.mark.parametrize("fc", [0.45e6, 1.8e6])
+def test_tone_cutoff_needs_tones_on_both_sides(fc):
+    tones = 0.9e6 * np.array([0.92, 0.96, 1.00, 1.04])
+    with pytest.raises(ValueError):
+        measure.tone_cutoff(tones, measure.butterworth_db(tones, fc))
+
+
+def test_tone_cutoff_takes_the_first_fall():
+    tones = np.array([1.0e5, 2.0e5, 3.0e5, 4.0e5])
+    assert measure.tone_cutoff(tones, [-1.0, -5.02, -1.0, -6.0]) == pytest.approx(
+        math.exp(math.log(1e5) + 0.5 * math.log(2.0)))
+
+
+@pytest.mark.parametrize("freq, gain", [
+    ([1e5, 2e5], [-1.0, float("nan")]),
+    ([2e5, 1e5], [-1.0, -5.0]),
+    ([1e5, 2e5, 3e5], [-1.0, -5.0]),
+])
+def test_tone_cutoff_refuses_bad_data(freq, gain):
+    with pytest.raises(ValueError):
+        measure.tone_cutoff(freq, gain)
+
+
 # PEAKING AND SHAPE
 
 def test_monotonic_response_has_no_peaking():

@@ -47,6 +47,12 @@ def test_stimulus_takes_the_range():
     assert ".param code=11\n" in text
 
 
+def test_stimulus_takes_the_vcm_resistance():
+    text = runner.stimulus(11, 0, 1000)
+    assert ".param vcm_ohm=1000 " in text and ".param vcm_ohm=100 " not in text
+    assert "Rvcm vcm_drive vcm {vcm_ohm}" in text
+
+
 def test_stimulus_without_range_line_fails(monkeypatch, tmp_path):
     stripped = tmp_path / "ladder.inc"
     stripped.write_text(runner.STIMULUS.read_text().replace(".param range_pin=0\n", ""))

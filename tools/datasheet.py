@@ -217,6 +217,12 @@ def source_of(name, figure):
     return "extracted core"
 
 
+def at_typical(where):
+    """A value at tt's own supply and temperature; rows may also run tt at 125 C or at another supply."""
+    words = where.split()
+    return words[0] == "tt" and not any(word.startswith(("temp=", "vdd=")) for word in words[1:])
+
+
 def electrical_table(spec, *limit_files):
     """One line per [[spec]] row, the files taken in turn: the locked rows, then our own."""
     rows = row_values(spec)
@@ -231,7 +237,7 @@ def electrical_table(spec, *limit_files):
         if name not in rows:
             raise MissingRun(f"the run has no value of the row {name}")
         values = [value for _, value, _, _ in rows[name]]
-        typical = [value for where, value, _, _ in rows[name] if where.split()[0] == "tt"]
+        typical = [value for where, value, _, _ in rows[name] if at_typical(where)]
         unit = rows[name][0][2]
         typical_text = f"{typical[0]:.4g}" if len(typical) == 1 else ("" if not typical else
                                                                       f"{min(typical):.4g} to {max(typical):.4g}")
