@@ -325,8 +325,8 @@ case, and what it showed on the schematic is in ``doc/failures.rst`` and in the 
        with them, and the case is pending. Recorded in doc/failures.rst.
      - ``gyrator_headroom``
    * - 44
-     - At 125 C the idle lvt mirror of the cmr follower leaks up to 9 nA into cmr, so cmr and its detector cycle
-       (out up to 276 uV peak to peak).
+     - At 125 C the idle lvt mirror of the cmr follower leaks up to 9 nA into cmr, and cmr cycles (out up to
+       276 uV peak to peak).
      - high
-     - Standard-VT mirror. cmr rests within 0.19 mV of cmc.
-     - rows rest_ripple, rest_gap, fc_trimmed_fast_hot
+     - Standard-VT mirror.
+     - rest_ripple, rest_gap, fc_trimmed_fast_hot

@@ -590,4 +590,10 @@ scratch deck that is not kept), against about 65 mV of VDSAT from the gm/ID tabl
 still hold at the four corners, and the recovery from vss at ss_hot fell from 9.16 to 6.46 us, since the lvt
 leakage had held cmr off cmc there too.
 
+One figure that no row holds became slower. After the range pin selects the 250 kHz range at ss_hot, out now
+settles within 1 mV after 14.4 us instead of 5.6 us (``ladder_range_switch``, extracted core, against the cell of
+commit 08d2169 in the same deck with cmc, cmr and hold written out). cmc falls from 0.88 to 0.50 V, which starves the
+follower's tail, and it is still rising by 10 mV when hold lets the follower go. cmr then lags cmc by up to 6 mV
+and returns through its 16 us low-pass. On the earlier cell the leakage into cmr pushed cmr up along with cmc.
+
 The rows ``rest_ripple``, ``rest_gap`` and ``fc_trimmed_fast_hot`` in ``signoff/filter.toml`` hold these cases.

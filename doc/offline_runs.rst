@@ -981,3 +981,41 @@ In the 250 kHz range (``signoff sim benches/offline.toml ladder_overload_250k --
 at ss_cold, 8.8 / 43.2 us at ss_hot and 14.6 / 22.8 us at ff_cold. Before the large-signal path it took 93 us at
 ss_cold. The ladder's own time constants are four times longer in this range, and no row holds it.
 
+
+At rest and at 125 C
+--------------------
+
+These runs were made on commit d9769aa, whose cmr follower has a standard-VT mirror (extracted core, other blocks
+from their schematics).
+
+``make rest`` runs ``ladder_rest`` at code 11 with in and vcm at 0.9 V, vcm through 100 Ohm, at tt, ss (R and C
+high) and ff (R and C low), at 1.62 and 1.98 V and at -40 and 125 C, in both ranges (24 runs). cmr less cmc at the
+operating point is 0.0007 to 0.011 mV at -40 C and 0.024 to 0.184 mV at 125 C, largest at 1.98 V in the 250 kHz
+range. The hold node of the cmr drive sits at 3.5 mV at the most, so the follower is off, and out moves by nothing
+that ngspice resolves (0 uV peak to peak from 20 to 100 us) in every run.
+
+``ladder_tones`` at ff, 1.62 V, 125 C with R and C low (``--corner ff_cold --at temp=125 --at vdd=1.62``) trims to
+code 26 at 27 C and 1.80 V and reads the cutoff from tones at 0.92 to 1.04 of the AC cutoff against a 20 kHz tone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - vcm source
+     - Cutoff from tones (%)
+     - Cutoff from AC (%)
+   * - 100 Ohm
+     - -11.62
+     - -11.43
+   * - 1 kOhm
+     - -11.23
+     - -11.01
+
+The two readings differ by about 0.2%, mostly because the tones take the gain at 20 kHz as their reference and the
+AC sweep the gain at 1 kHz, which sits 0.02 dB lower. At the same point the tone gains and the AC response agree
+within 0.01 dB.
+
+``ladder_trim`` at ff_hot_vlow (ff, 1.62 V, 125 C, typical R and C, ``benches/offline.toml``) trims to code 10 and
+gives -10.83% after trim (-12.78% at code 11). The section on the ladder at the crossings above, with -6.84% there,
+comes from an earlier design. ``ladder_powerup`` at ff_cold with ``--at code=26``, the code that ff_cold's passives
+trim to, settles within 1 mV 4.79 us after the supply ramp, 3.06 us after enable and 4.24 us after the code is
+loaded 5 us after the ramp.

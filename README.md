@@ -44,8 +44,10 @@ large-signal path beside it. One finger of the error pair's PMOS load is compare
 cn common mode leaves a window of a few tens of mV, 12 uA sinks or sources of 7 uA at the window's edge, rising to 12.5 uA, switch onto both nodes.
 Inside the window the switches sit at VGS near zero. cmr, Gm2's low-passed copy of the loop's output, is driven by a
 unity follower of cmc when the two part by more than about 10 mV, and an RC keeps the follower on for several
-microseconds after they meet. Every window is a comparison of currents, monotone and continuous, so ngspice solves
-the operating point as before and no latch or hysteresis sits in a loop. Until the bias has conducted for about a
+microseconds after they meet. Off, the follower's standard-VT mirror passes only tens of picoamperes into cmr, so
+cmr rests within 0.2 mV of cmc at tt, ss and ff at every crossing of the supply and temperature ranges, and out
+stays still at 125 C. Every window is a comparison of currents, monotone and continuous, so ngspice solves the
+operating point as before and no latch or hysteresis sits in a loop. Until the bias has conducted for about a
 microsecond, and while `enable` is low, cp, cn and the sense node are held at vcm and cmr at cmc. With `enable` low
 every bias current is off and out is at high impedance.
 
@@ -86,7 +88,7 @@ procedure does.
 | 250 kHz range: output noise, 1 kHz to 1 MHz | at most 100 uV | 89.5 uV | ss_hot (72.6 uV at tt) |
 | Out within 1 mV after a 1 us supply ramp (own row) | at most 10 us | 8.01 us | ss_cold |
 | Out within 1 mV after enable rises (own row) | at most 10 us | 4.41 us | tt |
-| Out within 1 mV after a trim code loaded 5 us after the ramp (own row) | at most 10 us | 3.83 us | ss_cold |
+| Out within 1 mV after code 11 is loaded 5 us after the ramp (own row) | at most 10 us | 3.83 us | ss_cold |
 | Out within 1 mV after in is held at vdd for 20 us (own row) | at most 10 us | 7.14 us | ss_cold |
 | Out within 1 mV after in is held at vss for 20 us (own row) | at most 10 us | 9.16 us | ss_hot |
 | Switched common-mode sources at the operating point (own row) | at most 1 nA | 0.028 nA | ss_hot |
@@ -181,8 +183,9 @@ Both build a Python virtual environment in `.venv` with the packages of `require
 core's layout. Runs outside CI, whose results are recorded in `doc/offline_runs.rst`, are `make headroom` (least
 VDS - VDSAT in the gyrator core and cmfb, both ranges), `make linearity` (HD3 of one transconductor) and
 `make crossings` (the block and ladder benches at the three crossings of `benches/offline.toml`), `make offset`
-(out less vcm over 20 mismatch samples at tt, ss_cold and ss_hot in both ranges) and `make offset_budget` (the
-offset's sensitivity to each device group). `noise_budget` and `noise_budget_250k` in `benches/offline.toml` give the
+(out less vcm over 20 mismatch samples at tt, ss_cold and ss_hot in both ranges), `make offset_budget` (the
+offset's sensitivity to each device group) and `make rest` (cmr less cmc and out at rest at tt, ss and ff, 1.62 and
+1.98 V, -40 and 125 C, in both ranges). `noise_budget` and `noise_budget_250k` in `benches/offline.toml` give the
 output noise by device group.
 
 ## Tools
