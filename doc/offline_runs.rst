@@ -604,7 +604,11 @@ code, which gives the same values as the mean of a 10 us window of a settled tra
 
 ``make offset`` runs ``offset`` with 20 seeded mismatch samples at tt, ss_cold and ss_hot in both ranges on the
 extracted core, and ``tools/offset_stats.py`` gives mean, sigma about the mean and 3 sigma. Sample k has seed k at
-every corner, so the drift from ss_cold to ss_hot compares the same parts. It was run on commit f705f36.
+every corner, so the drift from ss_cold to ss_hot compares the same parts. It was run on commit d9769aa, whose cmr
+follower has a standard-VT mirror. On commit f705f36 the same run gave sigmas of 3.33 to 3.56 mV in the 1 MHz range
+and 4.04 to 4.35 mV in the 250 kHz range. The follower is off at the operating point, so its own mismatch does not
+reach out. The samples are most likely other parts, since the mirror's two devices now draw their mismatch from
+another model, which moves the draws of the devices that follow them. With 20 samples a sigma is known to about 16%.
 
 .. list-table::
    :header-rows: 1
@@ -618,49 +622,49 @@ every corner, so the drift from ss_cold to ss_hot compares the same parts. It wa
      - n2 sigma (mV)
    * - tt
      - 1 MHz
-     - -0.86
-     - 3.35
-     - 10.05
-     - -6.26 to 4.76
-     - 2.80
+     - -0.96
+     - 3.30
+     - 9.89
+     - -5.60 to 5.21
+     - 2.82
    * - ss_cold
      - 1 MHz
-     - -0.43
+     - -0.59
      - 3.33
-     - 9.98
-     - -6.10 to 5.05
-     - 2.71
+     - 9.99
+     - -5.84 to 5.75
+     - 2.74
    * - ss_hot
      - 1 MHz
-     - -1.26
-     - 3.56
-     - 10.69
-     - -6.90 to 4.77
-     - 2.97
+     - -1.25
+     - 3.52
+     - 10.57
+     - -5.82 to 5.21
+     - 3.00
    * - tt
      - 250 kHz
-     - 1.19
-     - 4.04
-     - 12.12
-     - -5.63 to 8.93
-     - 4.54
+     - 1.10
+     - 4.60
+     - 13.79
+     - -7.86 to 10.13
+     - 4.43
    * - ss_cold
      - 250 kHz
-     - 1.67
-     - 4.13
-     - 12.40
-     - -5.14 to 8.97
-     - 4.50
+     - 1.52
+     - 4.75
+     - 14.24
+     - -7.62 to 10.72
+     - 4.43
    * - ss_hot
      - 250 kHz
-     - 0.87
-     - 4.35
-     - 13.05
-     - -6.48 to 8.57
-     - 4.79
+     - 0.92
+     - 4.86
+     - 14.59
+     - -8.64 to 10.08
+     - 4.70
 
-From ss_cold to ss_hot (-40 to 125 C) a part's out moves by -0.82 mV on average, with a sigma of 0.62 mV and at most
-2.36 mV, in the 1 MHz range, and by -0.80 mV with a sigma of 0.47 mV and at most 1.64 mV in the 250 kHz range.
+From ss_cold to ss_hot (-40 to 125 C) a part's out moves by -0.66 mV on average, with a sigma of 0.65 mV and at most
+1.53 mV, in the 1 MHz range, and by -0.60 mV with a sigma of 0.44 mV and at most 1.87 mV in the 250 kHz range.
 
 ``offset_budget`` finds what sets the sigma. It settles the schematic ladder at the default code and takes the DC
 gain to out from a source in series with every MOSFET gate, which stands for a threshold shift, and from every
@@ -718,7 +722,7 @@ Before the output groups were split (commit 560ea6c, same bench and 20 samples) 
 3.57 mV at tt, ss_cold and ss_hot in the 1 MHz range and 11.41, 11.33 and 11.64 mV in the 250 kHz range, and the
 budget read 4.19 and 14.52 mV. The range now keeps one of eight fingers with twice its gate swing, so its offset from
 the output groups is 4/sqrt(8), about 1.4 times the main range's, as finding 30 of the design review has it. The
-1 MHz range is unchanged at about 3.4 mV against the 3 mV aimed at. Halving the output devices' threshold sigma would
+1 MHz range stays at 3.3 to 3.5 mV against the 3 mV aimed at. Halving the output devices' threshold sigma would
 need four times their gate area, with four times their capacitance on xa, ra and A, and stays pending.
 
 Terminations at DC
@@ -912,21 +916,23 @@ here; ``make datasheet`` runs all four CI corners.
 250 kHz range in motion
 -----------------------
 
-These runs were made on commit f705f36 (extracted core).
+The range switch, the overload in the range and the supply current were run on commit d9769aa, the power-up in the
+range on commit f705f36 (extracted core).
 
 - ``ladder_range_switch`` settles the filter in one range with the input 0.2 V above vcm, moves the range pin with a
-  10 ns edge and reads when out stays within 1 mV of the other range's operating point. Out settles 1.0 to 2.1 us
-  after the pin selects the 1 MHz range and 4.0 to 8.9 us after it selects the 250 kHz range, at the four CI corners
-  (worst ff_cold). cmc moves by about 0.2 V between the ranges, because CN and CP are not split, and the cmr
-  follower carries cmr along with it.
-- ``ladder_overload_250k`` holds in at vdd or vss for 120 us in the range. Out is back within 1 mV after 15.6 to
-  35.6 us (worst ss_hot from vdd), against 8.8 to 43.2 us before the output groups were split.
+  10 ns edge and reads when out stays within 1 mV of the other range's operating point. Out settles 1.1 to 2.2 us
+  after the pin selects the 1 MHz range and 4.1 to 14.4 us after it selects the 250 kHz range, at the four CI corners
+  (worst ss_hot). cmc moves by 0.24 V (-40 C) to 0.37 V (125 C) between the ranges, because CN and CP are not split, and the cmr
+  follower carries cmr along with it. At ss_hot cmc is still rising when the follower lets go, and cmr follows the
+  last 10 mV through its low-pass (``failures.rst``, "cmr follower leaking at 125 C").
+- ``ladder_overload_250k`` holds in at vdd or vss for 120 us in the range. Out is back within 1 mV after 12.5 to
+  35.8 us (worst ss_hot from vdd), against 8.8 to 43.2 us before the output groups were split.
 - ``ladder_powerup`` with ``--at range_pin=1 --at window=60u`` gives 8.8 to 16.0 us after the supply ramp, 10.3 to
   22.5 us after enable and 7.8 to 29.5 us after the trim load. The range's upward common-mode current from the output
   stage is an eighth of the main range's, so the tail of the trim load is slow at ss_cold. The rows of 10 us hold the
   1 MHz range only. The previous output stage did not settle within 30 us in the range at tt and ss_cold (schematic,
   commit ca4e8c8).
-- ``supply`` draws 286.6 uA at tt in the range, against 330.3 uA in the 1 MHz range, since seven of eight output
+- ``supply`` draws 286.5 uA at tt in the range, against 330.3 uA in the 1 MHz range, since seven of eight output
   fingers are off.
 
 Start-up, overload and standby

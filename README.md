@@ -54,17 +54,17 @@ every bias current is off and out is at high impedance.
 ## Results
 
 Figures from `signoff run signoff/filter.toml` and `signoff run signoff/gyrator_core.toml`, the runs that CI makes,
-on commit ab0e39c, run by `.ci/run` on a clean clone. The ladder rows simulate the gyrator core extracted from its layout (capacitance only) with the
-other blocks from their schematics; signoff labels such rows "met on the schematic" because those blocks are not
-drawn. Each row is the worst over the corners tt, ss_cold, ss_hot and ff_cold, or over five mismatch samples at tt
-where the row says so. The rows of the trim population take tt, ss_cold and ff_cold at 27 C and 1.80 V, as the trim
-procedure does.
+on commit b05b9c2, run by `.ci/run` on a clean clone. The ladder rows simulate the gyrator core extracted from its
+layout (capacitance only) with the other blocks from their schematics; signoff labels such rows "met on the
+schematic" because those blocks are not drawn. Each row is the worst over the corners tt, ss_cold, ss_hot and
+ff_cold, over five mismatch samples at tt, or at the supplies, temperatures and vcm sources that the row names. The
+rows of the trim population take tt, ss_cold and ff_cold at 27 C and 1.80 V, as the trim procedure does.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Cutoff after trim, error from 1.00 MHz | within 12% | -3.32% | ss_cold |
-| Cutoff after trim, five mismatch samples | within 12% | -0.92% | tt |
-| Cutoff after trim, stretch | within 6% | -3.32% (met) | ss_cold |
+| Cutoff after trim, five mismatch samples | within 12% | -1.19% | tt |
+| Cutoff after trim, stretch (gates nothing) | within 6% | -3.32% at the four corners, missed at ff and 125 C (-10.8% at 1.62 V with typical R and C, `ladder_trim` outside CI, and -11.6% with R and C low, the tones row) | ss_cold; ff, 1.62 V, 125 C |
 | Cutoff before trim, at code 11 (reported) | none | -22.5% to +34.4% | ss_hot, ff_cold |
 | Passband peaking after trim | at most 0.5 dB | 0.012 dB | ss_hot |
 | Trim span up from code 11 | at least 30% | 32.1% | ss_cold |
@@ -72,6 +72,7 @@ procedure does.
 | Largest trim step | at most 3% | 2.92% | ff_cold |
 | THD, 200 kHz, 100 mV peak | at most -40 dBc | -59.5 dBc | ss_cold |
 | Output noise, 1 kHz to 1 MHz | at most 100 uV | 89.2 uV | ss_hot (70.4 uV at tt) |
+| Output noise, 1 kHz to 1 MHz, slow hot at 1.98 V | at most 100 uV | 88.9 uV | ss_hot at 1.98 V |
 | Supply current | at most 400 uA | 330.3 uA | tt |
 | Buffer phase margin into 2 pF | at least 55 deg | 62.4 deg | ff_cold |
 | Common-mode loop phase margin | at least 45 deg | 77.0 deg | ff_cold |
@@ -84,17 +85,21 @@ procedure does.
 | 250 kHz range: cutoff after trim, error from 250 kHz | within 12% | -3.58% | ss_hot |
 | 250 kHz range: peaking after trim | at most 0.5 dB | 0.046 dB | ss_hot |
 | 250 kHz range: shape against Butterworth, 2.5 kHz to 500 kHz | at most 1 dB | 0.67 dB | tt |
-| 250 kHz range: THD, 200 kHz, 100 mV peak | at most -40 dBc | -57.0 dBc | ss_hot |
-| 250 kHz range: output noise, 1 kHz to 1 MHz | at most 100 uV | 89.5 uV | ss_hot (72.6 uV at tt) |
-| Out within 1 mV after a 1 us supply ramp (own row) | at most 10 us | 8.01 us | ss_cold |
-| Out within 1 mV after enable rises (own row) | at most 10 us | 4.41 us | tt |
-| Out within 1 mV after code 11 is loaded 5 us after the ramp (own row) | at most 10 us | 3.83 us | ss_cold |
-| Out within 1 mV after in is held at vdd for 20 us (own row) | at most 10 us | 7.14 us | ss_cold |
-| Out within 1 mV after in is held at vss for 20 us (own row) | at most 10 us | 9.16 us | ss_hot |
+| 250 kHz range: THD, 200 kHz, 100 mV peak | at most -40 dBc | -56.4 dBc | ss_hot |
+| 250 kHz range: output noise, 1 kHz to 1 MHz | at most 100 uV | 89.4 uV | ss_hot (72.6 uV at tt) |
+| 250 kHz range: output noise, slow hot at 1.98 V | at most 100 uV | 89.9 uV | ss_hot at 1.98 V |
+| Out within 1 mV after a 1 us supply ramp (own row) | at most 10 us | 7.50 us | ss_cold |
+| Out within 1 mV after enable rises (own row) | at most 10 us | 4.34 us | ss_cold |
+| Out within 1 mV after code 11 is loaded 5 us after the ramp (own row) | at most 10 us | 3.95 us | ss_cold |
+| Out within 1 mV after in is held at vdd for 20 us (own row) | at most 10 us | 6.11 us | ss_cold |
+| Out within 1 mV after in is held at vss for 20 us (own row) | at most 10 us | 6.46 us | ss_hot |
 | Switched common-mode sources at the operating point (own row) | at most 1 nA | 0.028 nA | ss_hot |
-| Supply current with enable low (own row) | at most 1 uA | 1.93 nA | tt |
-| Out less vcm, five mismatch samples, 1 MHz range (own row) | within 9 mV | -4.81 mV | tt |
-| Out less vcm, five mismatch samples, 250 kHz range (own row) | within 18 mV | +8.04 mV | tt |
+| Supply current with enable low (own row) | at most 1 uA | 1.92 nA | tt |
+| Out less vcm, five mismatch samples, 1 MHz range (own row) | within 9 mV | -4.97 mV | tt |
+| Out less vcm, five mismatch samples, 250 kHz range (own row) | within 18 mV | +10.13 mV | tt |
+| Out peak to peak with no signal, 20 to 100 us, tt and ff at 125 C and both supplies, ss at 1.98 V, both ranges (own rows) | at most 1 uV | 0 uV | every case |
+| cmr less cmc at the operating point, the same cases (own rows) | within 1 mV | +0.18 mV | ff, 1.98 V, 125 C, 250 kHz range |
+| Cutoff after trim from tones, ff, 1.62 V, 125 C, R and C low, vcm through 100 Ohm and 1 kOhm (own row) | within 12% | -11.62% | vcm through 100 Ohm (-11.23% through 1 kOhm) |
 | Floating inductor's series loss at 1 MHz (100/Q), drawn core | within 5% | -2.13% to +3.23% | ff_cold, ss_cold |
 
 `signoff/gyrator_core.toml` ends SIGNOFF PASS: zero DRC errors in Magic's and KLayout's decks, an LVS match and the
@@ -102,26 +107,27 @@ inductor row at every corner. `signoff/filter.toml` ends SIGNOFF PASS: every row
 and the 250 kHz range's noise included, and the four planted faults are caught (the bias start-up branch left open,
 the banks' MSB drawn with half its units, the cmfb's switched sources cut off from cp and cn, and a swapped gate in
 the core's layout). The rows marked "own row" are ours, in `signoff/filter.toml`, and hold the power-up, overload,
-standby and offset behaviour. `signoff/pending` lists the design's own open cases, which no row of the specification
-judges: the headroom rule near the cutoff and at one crossing, the core's area budget and the offset sigma aimed at
-in the 1 MHz range. The model rows come from `model/` on block parameters measured at each corner (`model_check`,
-`model_trim`), and `doc/datasheet.md` sets out the figures with their sources. `.ci/run` took 10.3 minutes on eight
-cores, two of which were busy with runs outside CI for part of it (9.2 minutes on f705f36 with the cores free).
+standby and offset behaviour, the circuit at rest at 125 C and the cutoff at ff and 125 C. The cutoff at ff, 1.62 V,
+125 C keeps only 0.4% of margin to its 12%. `signoff/pending` lists the design's own open cases, which no row of
+the specification judges: the headroom rule near the cutoff and at one crossing, the core's area budget and the
+offset sigma aimed at in the 1 MHz range. The model rows come from `model/` on block parameters measured at each
+corner (`model_check`, `model_trim`), and `doc/datasheet.md` sets out the figures with their sources. `.ci/run`
+took 18.5 minutes on eight cores, three of which were busy with a DC sweep outside CI for all of it.
 
-Figures that no row judges, from `signoff sim` runs recorded in `doc/offline_runs.rst` (extracted core, unless the row says
-schematic):
+Figures that no row judges, from the `signoff sim` runs of `make datasheet` and `make offset` on commit d9769aa
+(extracted core, unless the row says schematic):
 
 | Figure | 1 MHz range | 250 kHz range |
 |---|---|---|
-| Output offset (out less vcm), sigma and 3 sigma over 20 mismatch samples at tt, ss_cold and ss_hot (`make offset`) | 3.33 to 3.56 mV; 10.7 mV | 4.04 to 4.35 mV; 13.1 mV |
-| Largest offset change of one part from ss_cold to ss_hot (20 parts) | 2.36 mV | 1.64 mV |
-| Gain from vdd to out at 1 MHz (four CI corners) | -51.8 to -44.7 dB, within 1.3 dB of n2 at 1 and 2 MHz | not run |
+| Output offset (out less vcm), sigma and 3 sigma over 20 mismatch samples at tt, ss_cold and ss_hot (`make offset`) | 3.30 to 3.52 mV; 10.6 mV | 4.60 to 4.86 mV; 14.6 mV |
+| Largest offset change of one part from ss_cold to ss_hot (20 parts) | 1.53 mV | 1.87 mV |
+| Gain from vdd to out at 1 MHz (four CI corners) | -51.8 to -44.7 dB, within 1.8 dB of n2 at 1 and 2 MHz | not run |
 | Buffer recovery to 1 mV after a 2 pF sampling capacitor reset to 0 V (tt, ss_cold, ff_cold; schematic) | 66, 82 and 63 ns (`buffer_kick`) | same buffer |
-| Out within 1 mV after in is held at vdd or vss for 20 us (four CI corners) | 2.5 to 9.2 us (CI rows) | 15.6 to 35.6 us (`ladder_overload_250k`) |
-| Out within 1 mV after the range pin selects this range while running (four CI corners) | 1.0 to 2.1 us | 4.0 to 8.9 us (`ladder_range_switch`) |
-| Supply current with enable low at ff and 125 C, 1.62 and 1.98 V | 939 and 983 nA | same |
+| Out within 1 mV after in is held at vdd or vss for 20 us (four CI corners) | 2.9 to 6.5 us (CI rows) | 12.5 to 35.8 us (`ladder_overload_250k`) |
+| Out within 1 mV after the range pin selects this range while running (four CI corners) | 1.1 to 2.2 us | 4.1 to 14.4 us (`ladder_range_switch`) |
+| Supply current with enable low at ff and 125 C, 1.62 and 1.98 V | 929 and 973 nA | same |
 
-The noise of the 250 kHz range (72.6 uV at tt at code 12, 89.5 uV at ss_hot at code 2) is close to the main range's,
+The noise of the 250 kHz range (72.6 uV at tt at code 12, 89.4 uV at ss_hot at code 2) is close to the main range's,
 because the range keeps an eighth of each output group. Before that change it read 163.1 and 197.6 uV, since the
 output devices' noise current was the same in both ranges while Gm fell by four. Each range is trimmed on its own at
 its own tone.
@@ -199,8 +205,8 @@ output noise by device group.
   Its last line is the verdict, and only SIGNOFF PASS is signed off. Whatever is not met or not built yet is listed in
   `signoff/pending`, which CI prints.
 
-`make test` takes about 10 minutes on 8 cores (9.8 minutes on commit c1b5b8f). It prints nothing while
-signoff runs the benches of the spec stage.
+`make test` took 18.5 minutes on 8 cores on commit b05b9c2, three of them busy with a run outside CI. It prints
+nothing while signoff runs the benches of the spec stage.
 
 ## Layout of the repository
 

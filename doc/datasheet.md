@@ -58,41 +58,48 @@ procedure runs in test.
 | Characteristic | Min | Typ (tt) | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|
 | Cutoff after trim, error from 1.00 MHz, extracted core | -3.317 | -0.235 | 0.768 | % | -12 to 12 | extracted core |
-| Cutoff after trim over mismatch samples | -0.921 | -0.921 to 0.584 | 0.584 | % | -12 to 12 | extracted core |
+| Cutoff after trim over mismatch samples | -1.191 | -1.191 to 0.601 | 0.601 | % | -12 to 12 | extracted core |
 | Cutoff after trim, stretch | -3.317 | -0.235 | 0.768 | % | -6 to 6 (stretch) | extracted core |
 | Cutoff error before trim, at the default code, reported | -22.53 | 1.923 | 34.4 | % | reported | extracted core |
 | Passband peaking above DC gain after trim, extracted core | 0.0059 | 0.0079 | 0.0117 | dB | at most 0.5 | extracted core |
-| Passband peaking after trim over mismatch samples | 0.0073 | 0.0073 to 0.0221 | 0.0221 | dB | at most 0.5 | extracted core |
+| Passband peaking after trim over mismatch samples | 0.0074 | 0.0074 to 0.0504 | 0.0504 | dB | at most 0.5 | extracted core |
 | Cutoff rise from the default code to code 0 | 32.11 | 32.79 | 32.92 | % | at least 30 | extracted core |
 | Cutoff fall from the default code to code 31 | 30.38 | 30.68 | 30.8 | % | at least 30 | extracted core |
 | Cutoff fall between adjacent codes | 1.514 | 1.514 to 2.918 | 2.918 | % | 0 to 3 | extracted core |
 | THD at 200 kHz, 100 mV peak input | -68.47 | -66.03 | -59.54 | dBc | at most -40 | extracted core |
-| THD at 200 kHz, 100 mV peak input, over mismatch samples | -66.64 | -66.64 to -64.04 | -64.04 | dBc | at most -40 | extracted core |
+| THD at 200 kHz, 100 mV peak input, over mismatch samples | -65.79 | -65.79 to -64.23 | -64.23 | dBc | at most -40 | extracted core |
 | THD at 200 kHz, 100 mV peak input, stretch | -68.47 | -66.03 | -59.54 | dBc | at most -46 (stretch) | extracted core |
 | Output noise from 1 kHz to 1 MHz, from .noise | 70.4 | 70.4 | 89.21 | uV | at most 100 | extracted core |
+| Output noise from 1 kHz to 1 MHz, from .noise, slow hot at 1.98 V | 88.94 |  | 88.94 | uV | at most 100 | extracted core |
 | Supply current |  | 330.3 |  | uA | at most 400 | extracted core |
 | Buffer phase margin into 2 pF | 62.37 | 67.15 | 74.2 | deg | at least 55 | schematic |
-| Phase margin of the common-mode loop on the gyrator capacitor | 76.96 | 78.63 | 79.89 | deg | at least 45 | schematic |
+| Phase margin of the common-mode loop on the gyrator capacitor | 76.96 | 78.64 | 80.02 | deg | at least 45 | schematic |
 | Bias settled to 90% after a 1 us supply ramp | 1.764 | 2.115 | 2.602 | us | at most 20 | schematic |
 | Response against the ideal third-order Butterworth, 10 kHz to 2 MHz |  | 0.1776 |  | dB | at most 1 | extracted core |
-| Whole circuit from a supply ramp at the default code, 6 MHz tone below the 200 kHz tone | 40.8 | 47.3 | 52.12 | dB | at least 30 | extracted core |
+| Whole circuit from a supply ramp at the default code, 6 MHz tone below the 200 kHz tone | 40.8 | 47.28 | 52.08 | dB | at least 30 | extracted core |
 | Model cutoff against the transistors at codes 0, 11 and 31 | -2.099 | -1.652 to 0.644 | 1.863 | % | -3 to 3 | model |
 | Cutoff after the trim procedure over the model's mismatch population, 27 C | -1.459 | -1.254 to 1.089 | 1.394 | % | -3 to 3 | model |
 | Cutoff error before trim over the model's mismatch population, 27 C | -23.16 | -4.098 to 5.76 | 37.06 | % | reported | model |
-| Cutoff after trim in the 250 kHz range, error from 250 kHz, extracted core | -3.582 | -1.473 | 0.801 | % | -12 to 12 | extracted core |
+| Cutoff after trim in the 250 kHz range, error from 250 kHz, extracted core | -3.583 | -1.473 | 0.801 | % | -12 to 12 | extracted core |
 | Passband peaking above DC gain after trim in the 250 kHz range, extracted core | 0.0036 | 0.0112 | 0.0457 | dB | at most 0.5 | extracted core |
 | Response in the 250 kHz range against the ideal third-order Butterworth, 2.5 kHz to 500 kHz |  | 0.6741 |  | dB | at most 1 | extracted core |
-| THD at 200 kHz, 100 mV peak input, in the 250 kHz range | -67.84 | -67.84 | -57.02 | dBc | at most -40 | extracted core |
-| Output noise from 1 kHz to 1 MHz in the 250 kHz range, from .noise | 72.56 | 72.56 | 89.47 | uV | at most 100 | extracted core |
-| Out within 1 mV of its final value after a 1 us supply ramp, trim pins set from the start | 4.802 | 5.816 | 8.012 | us | at most 10 | extracted core |
-| Out within 1 mV of its final value after enable rises | 3.511 | 4.406 | 4.406 | us | at most 10 | extracted core |
-| Out within 1 mV of its final value after code 11 is loaded 5 us after the supply ramp | 2.077 | 2.077 | 3.83 | us | at most 10 | extracted core |
-| Out back within 1 mV after the input is held at vdd for 20 us through 400 Ohm | 2.462 | 3.296 | 7.14 | us | at most 10 | extracted core |
-| Out back within 1 mV after the input is held at vss for 20 us through 400 Ohm | 2.913 | 2.94 | 9.161 | us | at most 10 | extracted core |
-| Largest current through a switched common-mode source or sink at the operating point | 2.943e-07 | 0.0002585 | 0.0281 | nA | at most 1 | extracted core |
-| Supply current with enable low |  | 1.934 |  | nA | at most 1000 | extracted core |
-| Out less vcm at the default code over mismatch samples, 1 MHz range | -4.805 | -4.805 to 0.9623 | 0.9623 | mV | -9 to 9 | extracted core |
-| Out less vcm at the default code over mismatch samples, 250 kHz range | -2.602 | -2.602 to 8.043 | 8.043 | mV | -18 to 18 | extracted core |
+| THD at 200 kHz, 100 mV peak input, in the 250 kHz range | -62.82 | -62.82 | -56.43 | dBc | at most -40 | extracted core |
+| Output noise from 1 kHz to 1 MHz in the 250 kHz range, from .noise | 72.56 | 72.56 | 89.4 | uV | at most 100 | extracted core |
+| Output noise from 1 kHz to 1 MHz in the 250 kHz range, from .noise, slow hot at 1.98 V | 89.92 |  | 89.92 | uV | at most 100 | extracted core |
+| Out within 1 mV of its final value after a 1 us supply ramp, trim pins set from the start | 4.529 | 5.408 | 7.497 | us | at most 10 | extracted core |
+| Out within 1 mV of its final value after enable rises | 2.986 | 2.986 | 4.34 | us | at most 10 | extracted core |
+| Out within 1 mV of its final value after code 11 is loaded 5 us after the supply ramp | 2.183 | 2.183 | 3.953 | us | at most 10 | extracted core |
+| Out back within 1 mV after the input is held at vdd for 20 us through 400 Ohm | 2.981 | 3.177 | 6.109 | us | at most 10 | extracted core |
+| Out back within 1 mV after the input is held at vss for 20 us through 400 Ohm | 2.915 | 2.915 | 6.455 | us | at most 10 | extracted core |
+| Largest current through a switched common-mode source or sink at the operating point | 2.943e-07 | 0.0002585 | 0.02811 | nA | at most 1 | extracted core |
+| Supply current with enable low |  | 1.923 |  | nA | at most 1000 | extracted core |
+| Out less vcm at the default code over mismatch samples, 1 MHz range | -4.969 | -4.969 to 1.75 | 1.75 | mV | -9 to 9 | extracted core |
+| Out less vcm at the default code over mismatch samples, 250 kHz range | -4.249 | -4.249 to 10.13 | 10.13 | mV | -18 to 18 | extracted core |
+| Out peak to peak from 20 to 100 us with no signal, 125 C, held to the simulator's floor | 0 |  | 0 | uV | at most 1 | extracted core |
+| Out peak to peak from 20 to 100 us with no signal, slow hot at 1.98 V, held to the simulator's floor | 0 |  | 0 | uV | at most 1 | extracted core |
+| cmr less cmc at the operating point, 125 C, a tenth of the cmr detector's window | 0.0295 |  | 0.1844 | mV | -1 to 1 | extracted core |
+| cmr less cmc at the operating point, slow hot at 1.98 V, a tenth of the cmr detector's window | 0.09887 |  | 0.1804 | mV | -1 to 1 | extracted core |
+| Cutoff after trim from tones at 0.92 to 1.04 of the AC cutoff against a 20 kHz tone, error from 1.00 MHz, ff, 1.62 V, 125 C, vcm through 100 Ohm and 1 kOhm | -11.62 |  | -11.23 | % | -12 to 12 | extracted core |
 <!-- end of electrical table -->
 
 The rows marked stretch gate nothing. The reported rows without a limit are the cutoff before trim, at code 11.
@@ -151,16 +158,16 @@ by side. Noise, THD and overload come from the sign-off run and from `make datas
 <!-- range table: generated by tools/datasheet.py, do not edit by hand -->
 | Figure | 1 MHz range | 250 kHz range | Source |
 |---|---|---|---|
-| Output noise, 1 kHz to 1 MHz, tt / ss_hot (uV) | 70.4 / 89.2 | 72.6 / 89.5 | extracted core |
+| Output noise, 1 kHz to 1 MHz, tt / ss_hot (uV) | 70.4 / 89.2 | 72.6 / 89.4 | extracted core |
 | Output noise at tt, model / transistors at the default code (uV) | 69.9 / 70.1 | 73.1 / 73.1 | model, extracted core |
-| THD at 200 kHz, 100 mV peak, worst corner (dBc) | -59.5 (ss_cold) | -57.0 (ss_hot) | extracted core |
-| Output offset at tt, sigma / 3 sigma over 20 samples (mV) | 3.35 / 10.0 | 4.04 / 12.1 | extracted core |
-| Output offset at ss_cold, sigma / 3 sigma over 20 samples (mV) | 3.33 / 10.0 | 4.13 / 12.4 | extracted core |
-| Output offset at ss_hot, sigma / 3 sigma over 20 samples (mV) | 3.56 / 10.7 | 4.35 / 13.1 | extracted core |
-| Largest offset change of one part from ss_cold to ss_hot (mV) | -2.36 | -1.64 | extracted core |
-| Supply current at tt (uA) | 330.3 | 286.6 | extracted core |
-| Overload recovery from either rail, worst corner (us) | 9.2 (ss_hot) | 35.6 (ss_hot) | extracted core |
-| Out within 1 mV after the range pin selects this range while running, worst corner (us) | 2.1 (ss_hot) | 8.9 (ff_cold) | extracted core |
+| THD at 200 kHz, 100 mV peak, worst corner (dBc) | -59.5 (ss_cold) | -56.4 (ss_hot) | extracted core |
+| Output offset at tt, sigma / 3 sigma over 20 samples (mV) | 3.30 / 9.9 | 4.60 / 13.8 | extracted core |
+| Output offset at ss_cold, sigma / 3 sigma over 20 samples (mV) | 3.33 / 10.0 | 4.75 / 14.2 | extracted core |
+| Output offset at ss_hot, sigma / 3 sigma over 20 samples (mV) | 3.52 / 10.6 | 4.86 / 14.6 | extracted core |
+| Largest offset change of one part from ss_cold to ss_hot (mV) | -1.53 | -1.87 | extracted core |
+| Supply current at tt (uA) | 330.3 | 286.5 | extracted core |
+| Overload recovery from either rail, worst corner (us) | 6.5 (ss_hot) | 35.8 (ss_hot) | extracted core |
+| Out within 1 mV after the range pin selects this range while running, worst corner (us) | 2.2 (ss_hot) | 14.4 (ss_hot) | extracted core |
 <!-- end of range table -->
 
 ## Model against the transistors
@@ -291,26 +298,30 @@ recovery time is 10 us.
 <!-- startup table: generated by tools/datasheet.py, do not edit by hand -->
 | Corner | Bias ready (us) | cmr - cmc at release (mV) | cp/cn common mode less vcm at release (mV) | Settled after the supply ramp (us) | After enable (us) | After the trim load (us) | Recovery from vdd (us) | Recovery from vss (us) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.71 | -0.40 | +1.66 | 5.82 | 4.41 | 2.08 | 3.30 | 2.94 |
-| ss_cold | 3.39 | -0.64 | +3.58 | 8.01 | 4.26 | 3.83 | 7.14 | 7.05 |
-| ss_hot | 3.15 | -1.79 | +2.79 | 6.53 | 3.79 | 3.76 | 3.11 | 9.16 |
-| ff_cold | 2.38 | +0.79 | +1.15 | 4.80 | 3.51 | 2.60 | 2.46 | 2.91 |
+| tt | 2.71 | -0.45 | +1.68 | 5.41 | 2.99 | 2.18 | 3.18 | 2.92 |
+| ss_cold | 3.39 | -0.60 | +3.56 | 7.50 | 4.34 | 3.95 | 6.11 | 5.81 |
+| ss_hot | 3.15 | -1.78 | +2.79 | 4.86 | 3.83 | 3.89 | 2.98 | 6.46 |
+| ff_cold | 2.38 | +0.74 | +1.17 | 4.53 | 3.20 | 2.23 | 4.31 | 4.05 |
 <!-- end of startup table -->
+
+A part whose passives trim it to a high code moves more capacitance when the code is loaded. At ff_cold, which trims
+to code 26, out settles 4.24 us after code 26 is loaded 5 us after the ramp (`ladder_powerup --at code=26`, outside
+CI, doc/offline_runs.rst).
 
 In the 250 kHz range the ladder's own step response is four times slower, and its recovery is reported without a
 limit (`ladder_overload` with the range pin high and a 120 us window, `make datasheet`, extracted core). In that range
 the output stage lifts cp and cn with an eighth of the main range's current, so out settles in 8 to 30 us after the
 supply ramp, enable or a late trim load (`ladder_powerup` with the range pin high, extracted core, recorded in
 doc/offline_runs.rst). After the range pin changes while the filter runs, out is within 1 mV of its new operating
-point within 2.1 us in the 1 MHz range and 8.9 us in the 250 kHz range (table of the two ranges).
+point within 2.2 us in the 1 MHz range and 14.4 us in the 250 kHz range (table of the two ranges).
 
 <!-- overload 250k table: generated by tools/datasheet.py, do not edit by hand -->
 | Corner | Recovery from vdd (us) | Recovery from vss (us) |
 |---|---|---|
-| tt | 25.89 | 26.01 |
-| ss_cold | 33.73 | 31.86 |
-| ss_hot | 35.60 | 31.19 |
-| ff_cold | 15.61 | 22.55 |
+| tt | 20.52 | 14.24 |
+| ss_cold | 20.79 | 27.14 |
+| ss_hot | 35.77 | 34.41 |
+| ff_cold | 12.55 | 12.61 |
 <!-- end of overload 250k table -->
 
 ### Power-down
@@ -326,12 +337,12 @@ table above. The supply current with `enable` low is leakage (`supply`, extracte
 <!-- standby table: generated by tools/datasheet.py, do not edit by hand -->
 | Corner | Supply current, enable low (nA) |
 |---|---|
-| tt | 1.93 |
-| ss_cold | 0.511 |
-| ss_hot | 67.5 |
-| ff_cold | 0.843 |
-| ff, 1.62 V, 125 C | 939 |
-| ff, 1.98 V, 125 C | 983 |
+| tt | 1.92 |
+| ss_cold | 0.509 |
+| ss_hot | 67.1 |
+| ff_cold | 0.84 |
+| ff, 1.62 V, 125 C | 929 |
+| ff, 1.98 V, 125 C | 973 |
 <!-- end of standby table -->
 
 ## Buffer and the ADC's sampling capacitor
@@ -393,5 +404,5 @@ The drawn gyrator core, 198 um by 178 um (`layout/gyrator_core.py`, rendered by 
 ## Provenance
 
 <!-- provenance: generated by tools/datasheet.py, do not edit by hand -->
-Tables and plots written by `tools/datasheet.py` from the clean-clone CI run (signoff run of signoff/filter.toml) of commit ab0e39c; the offline runs of make datasheet's commands, run one by one on the cells and layout of commit f705f36, which ab0e39c leaves unchanged (model_check_full and model_check_250k on commit d1b2693, whose model takes Gm2's common mode whole); and the offset runs of make offset on commit f705f36.
+Tables and plots written by `tools/datasheet.py` from the clean-clone CI run (signoff run of signoff/filter.toml) of commit b05b9c2, and the runs of make datasheet's commands and of make offset on commit d9769aa, whose cells, benches and layout b05b9c2 leaves unchanged.
 <!-- end of provenance -->
