@@ -24,6 +24,5 @@ meas tran out_min min v(out) from=20u to=100u
 meas tran hold_max max v(xdut.xcmfb.hold) from=20u to=100u
 let out_pp_uv = (out_max - out_min)*1e6
 echo "out_pp_uv = $&out_pp_uv"
-echo "hold_max_v = $&hold_max"
 .endc
 .end

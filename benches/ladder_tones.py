@@ -33,7 +33,7 @@ wrdata tones.txt v(out)
 """])
 
 
-def tone_cutoff(time, out, tones):
+def waveform_cutoff(time, out, tones):
     """Cutoff from the gain of each tone against the REFERENCE tone, in the last grid period of out."""
     harmonics = [round(frequency / GRID) for frequency in (REFERENCE, *tones)]
     amplitude = measure.tone_amplitudes(time, out, 1 / GRID, 1, harmonics, points_per_period=8192)
@@ -52,7 +52,7 @@ def main():
     fc_ac = measure.cutoff(*response(code, "ac", range_pin, vcm_ohm))
     tones = [GRID * round(ratio * fc_ac / GRID) for ratio in RATIOS]
     runner.run("tones", deck([REFERENCE, *tones]), code, range_pin=range_pin, vcm_ohm=vcm_ohm)
-    fc_tones = tone_cutoff(*runner.table("tones.txt", 1), tones)
+    fc_tones = waveform_cutoff(*runner.table("tones.txt", 1), tones)
 
     print(f"code = {code}")
     print(f"fc_ac_error_pct = {(fc_ac / tone - 1) * 100:.3f}")

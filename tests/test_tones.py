@@ -18,25 +18,25 @@ def ladder_output(fc, time):
 
 def test_cutoff_of_a_known_ladder():
     time = np.linspace(0, 110e-6, 22001)
-    assert ladder_tones.tone_cutoff(time, ladder_output(0.88e6, time), TONES) == pytest.approx(0.88e6, rel=1e-3)
+    assert ladder_tones.waveform_cutoff(time, ladder_output(0.88e6, time), TONES) == pytest.approx(0.88e6, rel=1e-3)
 
 
 def test_cutoff_needs_the_tones_on_both_sides():
     time = np.linspace(0, 110e-6, 22001)
     with pytest.raises(ValueError):
-        ladder_tones.tone_cutoff(time, ladder_output(1.76e6, time), TONES)
+        ladder_tones.waveform_cutoff(time, ladder_output(1.76e6, time), TONES)
 
 
 def test_cutoff_needs_a_whole_window():
     time = np.linspace(0, 60e-6, 12001)
     with pytest.raises(ValueError):
-        ladder_tones.tone_cutoff(time, ladder_output(0.88e6, time), TONES)
+        ladder_tones.waveform_cutoff(time, ladder_output(0.88e6, time), TONES)
 
 
 def test_cutoff_refuses_a_flat_output():
     time = np.linspace(0, 110e-6, 22001)
     with pytest.raises(ValueError):
-        ladder_tones.tone_cutoff(time, np.full_like(time, 0.9), TONES)
+        ladder_tones.waveform_cutoff(time, np.full_like(time, 0.9), TONES)
 
 
 def test_deck_strings_the_tones_from_src_to_ground_with_vcm_once():
